@@ -1,0 +1,8 @@
+"""Liberty reader and writer."""
+from .errors import LibertyError
+from .tree import Attr, Comment, Complex, Group, Value, edit_delete, edit_set
+from .reader import parse, read
+from .writer import header_only, write, write_cell_file
+
+__all__ = ["parse", "read", "write", "write_cell_file", "header_only", "edit_set", "edit_delete",
+           "LibertyError", "Group", "Attr", "Complex", "Comment", "Value"]
