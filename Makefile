@@ -1,0 +1,63 @@
+KIT ?= sky130hd
+CORNER ?= tt_025C_0v40
+PYTHON ?= python3
+OVM = $(PYTHON) -m ovmargin.cli
+
+CELLS_sky130hd = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__a2bb2o_1
+CELLS_ihp-sg13g2 =
+CELLS_asap7 =
+CELLS ?= $(CELLS_$(KIT))
+CORNERS_sky130hd = tt_025C_1v80 tt_025C_0v40
+
+BUILD = build/$(KIT)/$(CORNER)
+KITLIB = build/$(KIT)/kit.lib
+VIEW = $(BUILD)/$(KIT)_ovmargin_$(CORNER).lib
+LIBDIR = lib/$(KIT)/$(CORNER)
+
+# CI sample and its budget on two cores, in seconds
+SAMPLE_KIT = sky130hd
+SAMPLE_CORNER = tt_025C_0v40
+SAMPLE_CELLS = sky130_fd_sc_hd__nand2_1
+SAMPLE_BUDGET = 900
+
+.PHONY: views lib test sample check ci clean
+
+views: $(VIEW)
+
+$(KITLIB):
+	$(OVM) extract --kit $(KIT) --out $@
+
+$(BUILD)/fo4.json:
+	$(OVM) fo4 --kit $(KIT) --corner $(CORNER) --build $(BUILD)
+
+# A cell that fails leaves CELL.missing instead of CELL.lib, and the merge lists it.
+$(BUILD)/cells/%.done: $(KITLIB) $(BUILD)/fo4.json
+	$(OVM) cell --kit $(KIT) --corner $(CORNER) --cell $* --kit-lib $(KITLIB) --build $(BUILD)
+	touch $@
+
+$(VIEW): $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell).done)
+	$(OVM) view --build $(BUILD) --out $@ $(CELLS)
+
+lib: views
+	mkdir -p $(LIBDIR)/cells
+	rm -f $(LIBDIR)/cells/*.lib
+	cp $(VIEW) $(LIBDIR)/
+	cp $(BUILD)/cells/*.lib $(LIBDIR)/cells/
+
+test:
+	$(PYTHON) -m pytest -q
+
+sample:
+	rm -rf build/$(SAMPLE_KIT)/$(SAMPLE_CORNER)
+	$(PYTHON) -m ovmargin.budget --seconds $(SAMPLE_BUDGET) --build build/$(SAMPLE_KIT) -- \
+	    taskset -c 0,1 $(MAKE) KIT=$(SAMPLE_KIT) CORNER=$(SAMPLE_CORNER) CELLS="$(SAMPLE_CELLS)" views
+
+check: sample
+	signoff run signoff/sky130hd.toml
+
+ci: test check
+	@echo "signoff/pending, what is not met or not built yet:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

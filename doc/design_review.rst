@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+The plan was reviewed in three passes, and a second review added five cases. This table keeps each finding with the test or run that covers it in the project. A finding whose part is not built yet names the part that will carry its test, and that part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Load indices at 0.3 to 0.5 V were scaled by the FO4 delay ratio, so the a2bb2o_1 load axis ran from 65 pF to 22 nF and every real load was extrapolated.
+     - high
+     - Only the slew index is scaled. The load index keeps the kit's physical values, extended down to one input pin.
+     - ``tests/test_grid.py``: at tt_025C_0v40 the a2bb2o_1 load axis brackets one and eight input pins, and only the slew axis differs from the kit's.
+   * - R2
+     - Playback and path misses were to be pending rows, which end SIGNOFF OPEN with exit 0.
+     - high
+     - Playback, timed paths and path glitches exit non-zero on a miss and never stand in pending.
+     - Not built. The playback part (``ovmargin:noise:playback``) carries the test that a 20 mV error in one ``noise_immunity_low`` entry fails CI.
+   * - R3
+     - ebufn_4's enable pin was treated as an ordinary arc, and its floating output was read as a logic level.
+     - high
+     - Enable and disable arcs get their own decks, and a transfer curve that misses its rail by more than 10% of VDD is refused.
+     - Not built. The tri-state decks (``ovmargin:timing:tristate``) and the transfer curves (``ovmargin:noise:transfer-curves``) carry it.
+   * - R4
+     - One rotation for every arc made the largest square of a rising curve wrong with no error.
+     - high
+     - The rotation follows the arc's sense, and a loop check runs on one non-inverting arc per kit.
+     - Not built. The transfer-curve part (``ovmargin:noise:transfer-curves``) carries it.
+   * - R5
+     - Both glitch tables were compared with VX, so every high table of a2bb2o_1 failed by 38 mV at 0.4 V.
+     - medium
+     - ``noise_immunity_low`` is compared with VX and ``noise_immunity_high`` with VDD - VX.
+     - Not built. The noise view (``ovmargin:noise:view``) carries it.
+   * - R6
+     - Yosys cannot map any design onto the studied cells alone.
+     - high
+     - Each library adds the kit's inverter, buffer, NAND2 and NOR2.
+     - Not built. The mapping test (``ovmargin:paths:mapping``) carries it. The sky130 views hold inv_1 and nand2_1 so far.
+   * - R7
+     - A 50% output crossing counted as propagation, so a glitch 10 mV above the table limit died in a chain.
+     - high
+     - Propagation means the output comes within 10% of the swing of the far rail. Case 1 of the second review shows that this rule is in turn optimistic for wide glitches.
+     - Not built. The path test (``ovmargin:paths:glitch``) carries it.
+   * - R8
+     - ``report_dcalc`` does not print an arc's ``when``, so a dropped ``when`` went unseen.
+     - high
+     - The arc dump prints ``when``, sense and type. Merged cells are also compared with their inputs as trees.
+     - The tree comparison is in ``tests/test_liberty_merge.py``. The OpenSTA dump (``ovmargin:tcl:arc-dump``) and its planted fault (``ovmargin:fault:merge-drops-when``) are not built.
+   * - R9
+     - ``[[rebuilt]]`` would have compared a one-cell rebuild with the whole committed library.
+     - high
+     - Each cell's own file is committed under ``lib/KIT/CORNER/cells/``, and ``[[rebuilt]]`` names the sample's cell file.
+     - ``signoff/sky130hd.toml``, checked by the whole ``signoff run`` in CI.
+   * - R10
+     - The a2bb2o_1 CI sample needed about 60 CPU minutes.
+     - high
+     - A two-input sample, one deck per arc with the grid in its control loop, and a budget test on two cores.
+     - ``make sample`` runs under ``ovmargin.budget`` on cores 0 and 1 and fails past 900 s. It covers timing only, because the noise tables are not built.
+   * - R11
+     - Only the width axis of the noise tables was refined, and a point between two loads was 20.5 mV off.
+     - high
+     - Both axes are refined by the midpoint rule.
+     - The timing grids refine both axes (``ovmargin/timing/characterise.py``). The noise tables are not built (``ovmargin:noise:view``).
+   * - R12
+     - The width axis was to end within 1 mV of the DC value, which the height reaches only at widths near a second.
+     - medium
+     - The wide-bump value comes from the DC curve and the axis ends within 5 mV of it.
+     - Not built. The noise view (``ovmargin:noise:view``) carries it.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 25 35
+
+   * - case
+     - failing case
+     - status
+     - test or run
+   * - 1
+     - The 10% far-rail rule calls a wide glitch safe although it flips a chain. In a chain of six sky130 inv_1 at 0.4 V the first output reaches 0.04 V at an input of 0.181 V (VX), but the chain's end flips from an input of 0.162 V. At VX - 10 mV the first output settles at 0.089 V and the sixth at 0.400 V.
+     - Holds. Not built yet, listed as ``ovmargin:noise:chain-rule``.
+     - ``tests/test_review_cases.py`` runs the DC sweep. The noise view will judge propagation at the end of a chain of reference inverters behind the loaded output, for characterisation, playback and the DC height alike, and the path test will add a near-DC glitch.
+   * - 2
+     - One width axis for all loads leaves out the narrow glitches that pass into light loads.
+     - Not built yet, listed as ``ovmargin:noise:width-axis``.
+     - The width axis will start at the lightest load's narrowest propagating width, and a point whose glitch cannot propagate at any height will hold a defined immune value that lookup, refinement and playback treat alike.
+   * - 3
+     - Only the CI sample's noise tables are played back, so a wrong table of another cell reaches ``lib/``.
+     - Not built yet, listed as ``ovmargin:noise:playback-all``.
+     - ``make lib`` will play back every noise table and leave out and list each cell that misses, and the CI noise sample will gain a positive-unate arc with several side states.
+   * - 4
+     - A tree round trip cannot see a statement that the parser loses, because it is missing on both sides.
+     - Fixed.
+     - A tokenizer written apart from the grammar compares the token stream of the source with that of the written file, on the shipped sky130 file and on a case with repeated statements (``tests/test_liberty*.py``).
+   * - 5
+     - Merge kept the first header, so a template or derate of a later input could change the meaning of its tables, and definitions found only there were lost.
+     - Fixed.
+     - Merge carries every library-level definition over from all inputs and refuses same-named definitions or inherited header attributes that differ (``tests/test_liberty_merge.py``).

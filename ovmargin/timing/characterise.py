@@ -1,0 +1,209 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import measure
+from .function import arcs as function_arcs, parse_function, slowest
+from .interp import bilinear, midpoints, refine_index, split_intervals
+
+TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+REL_TOL = 0.025          # half of signoff's 5% between grid points
+ABS_TOL = 1e-12          # half of signoff's 2 ps, in seconds
+PROBE_ROUNDS = 4         # midpoint checks; up to three refinements between them
+WINDOW_TRIES = 3         # each retry widens the window four times
+WINDOW_DELAYS = 20       # window in unit delays, t_u = FO4 delay / 5
+CHUNK = 40               # points a deck, so that decks of one state share the pool
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class ArcTables:
+    """Tables of one pin in SI units, on one grid shared by its side states."""
+    pin: str
+    output: str
+    slews: list
+    loads: list
+    states: list                     # Arc objects, in side-state order
+    tables: dict                     # state index -> table name -> 2-D array
+    rise_capacitance: float = 0.0
+    fall_capacitance: float = 0.0
+    worst_midpoint_pct: float = 0.0
+    refinements: int = 0
+
+    def default(self, name):
+        return slowest({index: self.tables[index][name] for index in range(len(self.states))})
+
+
+@dataclass
+class CellTables:
+    cell: str
+    pins: list = field(default_factory=list)   # ArcTables
+
+
+def cell_arcs(function_text, inputs, output):
+    expr = parse_function(function_text)
+    found = function_arcs(expr, inputs, output)
+    by_pin = {}
+    for arc in found:
+        by_pin.setdefault(arc.pin, []).append(arc)
+    return by_pin
+
+
+class Window:
+    def __init__(self, fo4, thresholds):
+        self.unit = fo4["delay"] / 5
+        self.capacitance = fo4["input_capacitance"]
+        self.thresholds = thresholds
+
+    def __call__(self, slew, load, widen=1):
+        ramp = max(self.thresholds.ramp_rise(slew), self.thresholds.ramp_fall(slew))
+        return widen * (2 * ramp + WINDOW_DELAYS * self.unit * (1 + load / self.capacitance))
+
+
+def key(slew, load):
+    return (float(f"{slew:.6e}"), float(f"{load:.6e}"))
+
+
+class ArcSolver:
+    """Grid points and midpoint probes of every side state of every pin of one cell."""
+
+    def __init__(self, runner, kit, corner, netlist, cell, inputs, output, thresholds, window):
+        self.runner = runner
+        self.kit = kit
+        self.corner = corner
+        self.netlist = netlist
+        self.cell = cell
+        self.inputs = inputs
+        self.output = output
+        self.thresholds = thresholds
+        self.window = window
+        self.results = {}            # (pin, state index) -> {key: PointResult}
+
+    def solve(self, requests):
+        """requests: {(arc, state index): [(slew, load)]}; fills self.results or raises."""
+        pending = {request: [key(*point) for point in points] for request, points in requests.items()}
+        for attempt in range(WINDOW_TRIES):
+            decks, order = [], []
+            for (arc, index), points in pending.items():
+                known = self.results.setdefault((arc.pin, index), {})
+                todo = sorted({point for point in points if point not in known})
+                for start in range(0, len(todo), CHUNK):
+                    chunk = todo[start:start + CHUNK]
+                    entries = [(f"p{number}", slew, load, self.window(slew, load, 4 ** attempt))
+                               for number, (slew, load) in enumerate(chunk)]
+                    decks.append(measure.arc_deck(self.kit, self.corner, self.netlist, self.cell, arc,
+                                                  self.inputs, self.output, entries, self.thresholds))
+                    order.append((arc, index, chunk))
+            if not decks:
+                return
+            outputs = self.runner.run_all(decks)
+            failed = {}
+            for (arc, index, todo), output in zip(order, outputs):
+                if isinstance(output, Exception):
+                    raise CharacteriseError(f"{self.cell} {arc.pin} when {arc.when or '1'}: {output}")
+                points = measure.read_points(output)
+                for number, point in enumerate(todo):
+                    result = measure.read_point(points.get(f"p{number}"), self.corner.vdd,
+                                                self.thresholds, arc.sense == "positive_unate")
+                    if isinstance(result, measure.PointResult):
+                        self.results[(arc.pin, index)][point] = result
+                    else:
+                        failed.setdefault((arc, index), []).append(point)
+            pending = failed
+            if not pending:
+                return
+        (arc, index), points = next(iter(pending.items()))
+        raise CharacteriseError(
+            f"{self.cell} {arc.pin} when {arc.when or '1'}: {len(points)} points failed to measure "
+            f"or settle after {WINDOW_TRIES} windows, first at slew {points[0][0]:.3g} s, load {points[0][1]:.3g} F")
+
+    def table(self, pin, index, slews, loads, name):
+        known = self.results[(pin, index)]
+        return np.array([[getattr(known[key(slew, load)], name) for load in loads] for slew in slews])
+
+
+def probe_points(slews, loads):
+    points = [(slew, load) for slew in midpoints(slews) for load in loads]
+    points += [(slew, load) for slew in slews for load in midpoints(loads)]
+    points += [(slew, load) for slew in midpoints(slews) for load in midpoints(loads)]
+    return points
+
+
+def characterise(runner, kit, corner, netlist, cell, inputs, output, function_text, grids,
+                 thresholds, fo4):
+    """grids: {pin: (slews, loads)} in seconds and farads. Returns CellTables or raises."""
+    arcs_by_pin = cell_arcs(function_text, inputs, output)
+    missing = [pin for pin in inputs if pin not in arcs_by_pin]
+    if missing:
+        raise CharacteriseError(f"{cell}: pins {missing} never switch {output}")
+    solver = ArcSolver(runner, kit, corner, netlist, cell, inputs, output, thresholds,
+                       Window(fo4, thresholds))
+    grid = {pin: (list(grids[pin][0]), list(grids[pin][1])) for pin in inputs}
+    worst = {pin: 0.0 for pin in inputs}
+    settled = set()
+    refinements = {pin: 0 for pin in inputs}
+
+    for round_number in range(PROBE_ROUNDS):
+        requests = {}
+        for pin in inputs:
+            if pin in settled:
+                continue
+            slews, loads = grid[pin]
+            points = [(slew, load) for slew in slews for load in loads] + probe_points(slews, loads)
+            for index, arc in enumerate(arcs_by_pin[pin]):
+                requests[(arc, index)] = points
+        if not requests:
+            break
+        solver.solve(requests)
+
+        for pin in inputs:
+            if pin in settled:
+                continue
+            slews, loads = grid[pin]
+            split_1, split_2, error = set(), set(), 0.0
+            for index in range(len(arcs_by_pin[pin])):
+                for name in TABLES:
+                    table = solver.table(pin, index, slews, loads, name)
+                    probes = [(slew, load, getattr(solver.results[(pin, index)][key(slew, load)], name))
+                              for slew, load in probe_points(slews, loads)]
+                    found_1, found_2 = split_intervals(slews, loads, table, probes, REL_TOL, ABS_TOL)
+                    split_1 |= found_1
+                    split_2 |= found_2
+                    error = max(error, worst_error(slews, loads, table, probes))
+            worst[pin] = error
+            if not split_1 and not split_2:
+                settled.add(pin)
+            elif round_number < PROBE_ROUNDS - 1:
+                grid[pin] = (refine_index(slews, split_1), refine_index(loads, split_2))
+                refinements[pin] += 1
+
+    unsettled = [pin for pin in inputs if pin not in settled]
+    if unsettled:
+        detail = ", ".join(f"{pin} {worst[pin]:.1f}%" for pin in unsettled)
+        raise CharacteriseError(f"{cell}: midpoints still off after {PROBE_ROUNDS - 1} refinements ({detail})")
+
+    result = CellTables(cell)
+    for pin in inputs:
+        slews, loads = grid[pin]
+        states = arcs_by_pin[pin]
+        tables = {index: {name: solver.table(pin, index, slews, loads, name) for name in TABLES}
+                  for index in range(len(states))}
+        first = solver.results[(pin, 0)][key(slews[0], loads[0])]
+        result.pins.append(ArcTables(pin, output, slews, loads, states, tables,
+                                     rise_capacitance=first.rise_capacitance,
+                                     fall_capacitance=first.fall_capacitance,
+                                     worst_midpoint_pct=worst[pin], refinements=refinements[pin]))
+    return result
+
+
+def worst_error(slews, loads, table, probes):
+    """Largest midpoint error in percent of the direct value, counting only what exceeds ABS_TOL."""
+    worst = 0.0
+    for slew, load, direct in probes:
+        error = abs(bilinear(slews, loads, table, slew, load) - direct)
+        if error > ABS_TOL:
+            worst = max(worst, 100 * error / abs(direct))
+    return worst

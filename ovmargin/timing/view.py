@@ -1,0 +1,131 @@
+from ..liberty import Attr, Comment, Complex, Group, Value, header_only
+
+KEEP_CELL = ["area", "cell_footprint", "dont_touch", "dont_use"]
+KEEP_PIN = ["direction", "function", "three_state", "clock", "related_power_pin",
+            "related_ground_pin", "power_down_function"]
+DROP_HEADER = ["lu_table_template", "power_lut_template", "normalized_driver_waveform"]
+TABLE_ORDER = ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+
+
+def fmt(value):
+    return f"{value:.7g}"
+
+
+def listing(values):
+    return Value(", ".join(fmt(value) for value in values), quoted=True)
+
+
+def corner_header(kit_library, name, corner, max_slew, generator):
+    """The kit's header, renamed and set to the corner's supply and temperature."""
+    header = header_only(kit_library)
+    header.names = [Value(name, quoted=True)]
+    header.before = [Comment(f"/* {generator} */")]
+    header.children = [child for child in header.children
+                       if not (type(child) is Group and child.kind in DROP_HEADER)]
+
+    for child in header.children:
+        if type(child) is Group and child.kind == "operating_conditions":
+            child.names = [Value(corner.name, quoted=True)]
+            child.set_attr("voltage", fmt(corner.vdd))
+            child.set_attr("temperature", fmt(corner.temp))
+        if type(child) is Complex and child.name == "voltage_map" and float(child.values[1].text) != 0:
+            child.values[1] = Value(fmt(corner.vdd))
+    header.set_attr("default_operating_conditions", corner.name, quoted=True)
+    header.set_attr("nom_voltage", fmt(corner.vdd))
+    header.set_attr("nom_temperature", fmt(corner.temp))
+    header.set_attr("default_max_transition", fmt(max_slew))
+    return header
+
+
+def template(rows, columns):
+    group = Group("lu_table_template", [Value(template_name(rows, columns), quoted=True)])
+    group.append(Attr("variable_1", Value("input_net_transition", quoted=True)))
+    group.append(Attr("variable_2", Value("total_output_net_capacitance", quoted=True)))
+    group.append(Complex("index_1", [listing(range(1, rows + 1))]))
+    group.append(Complex("index_2", [listing(range(1, columns + 1))]))
+    return group
+
+
+def template_name(rows, columns):
+    return f"ovm_delay_{rows}x{columns}"
+
+
+def table(kind, slews, loads, values):
+    group = Group(kind, [Value(template_name(len(slews), len(loads)), quoted=True)])
+    group.append(Complex("index_1", [listing(slews)]))
+    group.append(Complex("index_2", [listing(loads)]))
+    rows = [Value(", ".join(fmt(value) for value in row), quoted=True, br=True) for row in values]
+    rows[-1].br = False
+    group.append(Complex("values", rows))
+    return group
+
+
+def timing_group(pin, sense, when, tables, slews, loads):
+    group = Group("timing")
+    group.append(Attr("related_pin", Value(pin, quoted=True)))
+    group.append(Attr("timing_sense", Value(sense, quoted=True)))
+    group.append(Attr("timing_type", Value("combinational", quoted=True)))
+    if when:
+        group.append(Attr("when", Value(when, quoted=True)))
+    for kind in TABLE_ORDER:
+        group.append(table(kind, slews, loads, tables[kind]))
+    return group
+
+
+def cell_group(kit_cell, result, time_unit, cap_unit):
+    """Interface from the kit's cell, every figure from our tables (given in SI units)."""
+    cell = Group("cell", [Value(kit_cell.name, quoted=True)])
+    for child in kit_cell.children:
+        if type(child) is Attr and child.name in KEEP_CELL:
+            cell.append(Attr(child.name, child.value))
+    for pg_pin in kit_cell.groups("pg_pin"):
+        cell.append(pg_pin.copy())
+
+    by_pin = {arc.pin: arc for arc in result.pins}
+    templates = set()
+    for kit_pin in kit_cell.groups("pin"):
+        pin = Group("pin", [Value(kit_pin.name, quoted=True)])
+        for child in kit_pin.children:
+            if type(child) is Attr and child.name in KEEP_PIN:
+                pin.append(Attr(child.name, child.value))
+        direction = kit_pin.attr("direction").text
+        if direction == "input":
+            arc = by_pin[kit_pin.name]
+            rise, fall = arc.rise_capacitance / cap_unit, arc.fall_capacitance / cap_unit
+            pin.append(Attr("capacitance", Value(fmt((rise + fall) / 2))))
+            pin.append(Attr("rise_capacitance", Value(fmt(rise))))
+            pin.append(Attr("fall_capacitance", Value(fmt(fall))))
+            pin.append(Attr("max_transition", Value(fmt(arc.slews[-1] / time_unit))))
+        else:
+            pin.append(Attr("max_capacitance", Value(fmt(max(arc.loads[-1] for arc in result.pins) / cap_unit))))
+            for arc in result.pins:
+                if arc.output != kit_pin.name:
+                    continue
+                slews = [slew / time_unit for slew in arc.slews]
+                loads = [load / cap_unit for load in arc.loads]
+                templates.add((len(slews), len(loads)))
+
+                def scaled(tables):
+                    return {kind: tables[kind] / time_unit for kind in TABLE_ORDER}
+                if len(arc.states) > 1:
+                    for index, state in enumerate(arc.states):
+                        pin.append(timing_group(arc.pin, state.sense, state.when,
+                                                scaled(arc.tables[index]), slews, loads))
+                default = {kind: arc.default(kind) for kind in TABLE_ORDER}
+                senses = {state.sense for state in arc.states}
+                sense = senses.pop() if len(senses) == 1 else "non_unate"
+                pin.append(timing_group(arc.pin, sense, None, scaled(default), slews, loads))
+        cell.append(pin)
+    return cell, templates
+
+
+def cell_library(header, kit_cell, result, time_unit, cap_unit):
+    """A library of one cell, with the table templates it uses."""
+    library = header.copy()
+    cell, templates = cell_group(kit_cell, result, time_unit, cap_unit)
+    position = next((number for number, child in enumerate(library.children)
+                     if type(child) is Complex and child.name == "library_features"), len(library.children))
+    for rows, columns in sorted(templates):
+        library.children.insert(position, template(rows, columns))
+    library.append(cell)
+    return library

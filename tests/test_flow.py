@@ -1,0 +1,51 @@
+import json
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from ovmargin import kits, liberty
+from ovmargin.timing import flow
+
+CASES = Path(__file__).parent / "cases" / "timing"
+
+
+def kit_inverter():
+    library = liberty.read(CASES / "kit_inv.lib")
+    return library.cell("sky130_fd_sc_hd__inv_1"), liberty.facts(library, "kit_inv.lib")
+
+
+def test_ulv_grid_scales_slews_only():
+    cell, facts = kit_inverter()
+    slews, loads = flow.pin_grid(cell, "A", "Y", facts, 1.5e5, 2e-15)
+    assert slews == pytest.approx([0.01e-9 * 1.5e5, 0.1e-9 * 1.5e5, 1.5e-9 * 1.5e5])
+    assert loads == pytest.approx([2e-15, 4e-15, 20e-15, 180e-15])
+
+
+def test_load_axis_kept_when_it_starts_below_one_pin():
+    cell, facts = kit_inverter()
+    slews, loads = flow.pin_grid(cell, "A", "Y", facts, 1.0, 5e-15)
+    assert slews == pytest.approx([0.01e-9, 0.1e-9, 1.5e-9])
+    assert loads == pytest.approx([4e-15, 20e-15, 180e-15])
+
+
+def test_missing_arc_fails():
+    cell, facts = kit_inverter()
+    with pytest.raises(flow.FlowError, match="no table from B"):
+        flow.pin_grid(cell, "B", "Y", facts, 1.0, 2e-15)
+
+
+@pytest.mark.slow
+def test_missing_model_file_leaves_the_cell_out(tmp_path):
+    kit = replace(kits.load("sky130hd"), models=(f".lib {tmp_path}/nomodels.lib.spice tt",))
+    build = tmp_path / "nokit" / "tt_025C_1v80"
+    build.mkdir(parents=True)
+    fo4 = {"delay": 6e-11, "input_capacitance": 2e-15}
+    (build / "fo4.json").write_text(json.dumps({"ratio": 1.0, "nominal": fo4, "corner_fo4": fo4}))
+
+    result = flow.characterise_cell(kit, kits.parse_corner("tt_025C_1v80"), "sky130_fd_sc_hd__inv_1",
+                                    CASES / "kit_inv.lib", build, workers=1)
+    assert result is None
+    assert not (build / "cells" / "sky130_fd_sc_hd__inv_1.lib").exists()
+    reason = (build / "cells" / "sky130_fd_sc_hd__inv_1.missing").read_text()
+    assert "nomodels.lib.spice" in reason

@@ -1,0 +1,32 @@
+# ovmargin
+
+ovmargin characterises static CMOS standard cells at ultra-low voltage (0.3 to 0.5 V) and at each kit's nominal supply, and writes Liberty views that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's netlist and models. The kits' shipped Liberty files give the header (units, thresholds, derate), the cell interfaces and the reference tables that our results are compared against.
+
+Set up and build the 0.4 V timing view of the sky130 cells, then run the tests and sign-off:
+
+    python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && make PYTHON=.venv/bin/python KIT=sky130hd CORNER=tt_025C_0v40 views
+    make ci PYTHON=.venv/bin/python
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| ngspice 45 | every measurement |
+| OpenSTA (`sta`) | reading the views, parse-time benchmark |
+| Yosys | reading the views (through `signoff`) |
+| `signoff` | sign-off of the timing views against fresh ngspice runs and the kits' tables |
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. The kits are found through `$PDK_ROOT` and `$FLOW_HOME`.
+
+## Flow
+
+| target | what it does |
+| --- | --- |
+| `make KIT=sky130hd CORNER=tt_025C_0v40 views` | FO4 ratio, per-cell views under `build/KIT/CORNER/cells/`, merged view `build/KIT/CORNER/KIT_ovmargin_CORNER.lib` |
+| `make KIT=... CORNER=... lib` | copies the merged view and the per-cell files into `lib/KIT/CORNER/` |
+| `make test` | pytest |
+| `make sample` | rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40) on two cores against its time budget |
+| `make check` | the sample, then `signoff run signoff/sky130hd.toml` |
+| `make ci` | `test` and `check`, then prints `signoff/pending` |
+
+A cell whose run or measurement fails is left out of the merged view, and the merge step prints it with its reason. The method and the measured results are in `doc/`.
