@@ -77,7 +77,7 @@ def facts(library: Group, filename: str) -> Header:
     if not cap:
         raise LibertyError(f"{filename}: library has no capacitive_load_unit")
     vals = cap[0].values
-    text = ",".join(v.text for v in vals)
+    text = ", ".join(v.text for v in vals)
     if len(vals) != 2:
         raise LibertyError(f"{filename}: capacitive_load_unit({text}) needs two values")
     got["capacitive_load_unit"] = Unit(num("capacitive_load_unit", vals[0]) *

@@ -134,6 +134,8 @@ def _names(n, acc: set) -> None:
 
 def subset(library: Group, cells: list[str]) -> Group:
     """The library with only `cells` (in that order) and the templates they use."""
+    if len(set(cells)) != len(cells):
+        raise LibertyError("subset names a cell twice")
     out = header_only(library)
     picked = [_copy(library.cell(n)) for n in cells]
     used = set()

@@ -54,7 +54,7 @@ class _Build(Transformer):
 
 
 _build = _Build()
-_parser = Lark.open("liberty.lark", rel_to=__file__, parser="lalr", lexer="basic",
+_parser = Lark.open("liberty.lark", rel_to=__file__, parser="lalr", lexer="contextual",
                     transformer=_build)
 _lock = threading.Lock()
 
@@ -78,8 +78,9 @@ def parse(text: str, filename: str = "<string>") -> Group:
             got = "end of file" if e.token.type == "$END" else repr(str(e.token))
             msg = f"unexpected {got}, expected {_expected(e.expected)}"
         elif isinstance(e, UnexpectedCharacters):
-            msg = f"unexpected character {text[e.pos_in_stream]!r}"
-            if e.allowed:
+            ch = text[e.pos_in_stream]
+            msg = "string without its closing quote" if ch == '"' else f"unexpected character {ch!r}"
+            if e.allowed and ch != '"':
                 msg += f", expected {_expected(e.allowed)}"
         elif isinstance(e, UnexpectedEOF):
             line = text.count("\n") + 1

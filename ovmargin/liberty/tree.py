@@ -145,7 +145,7 @@ def _copy(n):
     return Comment(n.text)
 
 
-_STEP = re.compile(r"([^\[\]/]+)(?:\[([^\]]*)\])?")
+_STEP = re.compile(r"([^\[\]/]+)(?:\[(.*)\])?")
 
 
 def _steps(path: str) -> list[tuple[str, str | None, dict[str, str]]]:
