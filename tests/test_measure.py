@@ -25,7 +25,7 @@ def rc_output(tmp_path, positive):
     kit = replace(kits.load("sky130hd"), models=(), power=(), ground=())
     corner = kits.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
     arc = Arc("A", "Y", (), "", "positive_unate" if positive else "negative_unate")
-    points = [("p0", 1e-13, LOAD, 40 * TAU)]
+    points = [("p0", 1e-13, LOAD, 40 * TAU, TAU / 50)]
     deck = measure.arc_deck(kit, corner, CASES / "rc_cell.sp", "rc_cell", arc, ["A"], "Y", points, THRESHOLDS)
     output = Runner(tmp_path, kit, 1).run(deck)
     return measure.read_point(measure.read_points(output)["p0"], 1.8, THRESHOLDS, positive)
@@ -66,7 +66,9 @@ def test_failed_measure_is_no_value():
 
 def test_unsettled_point_is_refused():
     values = dict(d_rise=1e-9, s_rise=1e-9, d_fall=1e-9, s_fall=1e-9, q_rise=1e-15, q_fall=1e-15,
-                  v_mid=1.8 * 0.97, v_end=0.0)
+                  v_mid=1.8 * 0.979, v_end=0.0)
     assert measure.read_point(values, 1.8, THRESHOLDS, True) == "unsettled"
-    values["v_mid"] = 1.8 * 0.99
+    values["v_mid"] = 1.8 * 0.981
     assert isinstance(measure.read_point(values, 1.8, THRESHOLDS, True), measure.PointResult)
+    values["v_end"] = 1.8 * 0.021
+    assert measure.read_point(values, 1.8, THRESHOLDS, True) == "unsettled"

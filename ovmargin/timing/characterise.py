@@ -62,6 +62,10 @@ class Window:
         ramp = max(self.thresholds.ramp_rise(slew), self.thresholds.ramp_fall(slew))
         return widen * (2 * ramp + WINDOW_DELAYS * self.unit * (1 + load / self.capacitance))
 
+    def step(self, slew, load, widen=1):
+        """Largest time step; a slow ramp into a light load still gets a sharp output edge."""
+        return min(self(slew, load, widen) / 500, self.unit * (1 + load / self.capacitance) / 20)
+
 
 def key(slew, load):
     return (float(f"{slew:.6e}"), float(f"{load:.6e}"))
@@ -92,7 +96,8 @@ class ArcSolver:
                 todo = sorted({point for point in points if point not in known})
                 for start in range(0, len(todo), CHUNK):
                     chunk = todo[start:start + CHUNK]
-                    entries = [(f"p{number}", slew, load, self.window(slew, load, 4 ** attempt))
+                    entries = [(f"p{number}", slew, load, self.window(slew, load, 4 ** attempt),
+                                self.window.step(slew, load, 4 ** attempt))
                                for number, (slew, load) in enumerate(chunk)]
                     decks.append(measure.arc_deck(self.kit, self.corner, self.netlist, self.cell, arc,
                                                   self.inputs, self.output, entries, self.thresholds))
@@ -125,11 +130,33 @@ class ArcSolver:
         return np.array([[getattr(known[key(slew, load)], name) for load in loads] for slew in slews])
 
 
-def probe_points(slews, loads):
+def edge_points(slews, loads):
     points = [(slew, load) for slew in midpoints(slews) for load in loads]
-    points += [(slew, load) for slew in slews for load in midpoints(loads)]
-    points += [(slew, load) for slew in midpoints(slews) for load in midpoints(loads)]
-    return points
+    return points + [(slew, load) for slew in slews for load in midpoints(loads)]
+
+
+def centre_points(slews, loads):
+    return [(slew, load) for slew in midpoints(slews) for load in midpoints(loads)]
+
+
+def probe_points(slews, loads):
+    return edge_points(slews, loads) + centre_points(slews, loads)
+
+
+def intervals_to_split(slews, loads, table, direct):
+    """Edge midpoints name their own axis. A centre splits both of its intervals only when
+    neither is split already, because a curve along one axis also throws off the centres."""
+    def probes(points):
+        return [(slew, load, direct(slew, load)) for slew, load in points]
+
+    split_1, split_2 = split_intervals(slews, loads, table, probes(edge_points(slews, loads)), REL_TOL, ABS_TOL)
+    centres_1, centres_2 = set(), set()
+    for probe in probes(centre_points(slews, loads)):
+        found_1, found_2 = split_intervals(slews, loads, table, [probe], REL_TOL, ABS_TOL)
+        if found_1 and not found_1 & split_1 and not found_2 & split_2:
+            centres_1 |= found_1
+            centres_2 |= found_2
+    return split_1 | centres_1, split_2 | centres_2
 
 
 def characterise(runner, kit, corner, netlist, cell, inputs, output, function_text, grids,
@@ -165,13 +192,16 @@ def characterise(runner, kit, corner, netlist, cell, inputs, output, function_te
             slews, loads = grid[pin]
             split_1, split_2, error = set(), set(), 0.0
             for index in range(len(arcs_by_pin[pin])):
+                known = solver.results[(pin, index)]
                 for name in TABLES:
                     table = solver.table(pin, index, slews, loads, name)
-                    probes = [(slew, load, getattr(solver.results[(pin, index)][key(slew, load)], name))
-                              for slew, load in probe_points(slews, loads)]
-                    found_1, found_2 = split_intervals(slews, loads, table, probes, REL_TOL, ABS_TOL)
+
+                    def direct(slew, load):
+                        return getattr(known[key(slew, load)], name)
+                    found_1, found_2 = intervals_to_split(slews, loads, table, direct)
                     split_1 |= found_1
                     split_2 |= found_2
+                    probes = [(slew, load, direct(slew, load)) for slew, load in probe_points(slews, loads)]
                     error = max(error, worst_error(slews, loads, table, probes))
             worst[pin] = error
             if not split_1 and not split_2:

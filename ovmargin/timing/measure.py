@@ -42,7 +42,7 @@ class Thresholds:
         return slew * self.derate / (self.upper_fall - self.lower_fall)
 
 
-def point_lines(point_id, slew, load, window, thresholds, vdd, positive):
+def point_lines(point_id, slew, load, window, step, thresholds, vdd, positive):
     """Control lines for one grid point: an input rise, then a fall one window later."""
     rise = thresholds.ramp_rise(slew)
     fall = thresholds.ramp_fall(slew)
@@ -62,7 +62,7 @@ def point_lines(point_id, slew, load, window, thresholds, vdd, positive):
         f"alterparam win={number(window)}",
         f"alterparam cl={number(load)}",
         "reset",
-        f"tran {number(window / 1000)} {number(stop * 1.001)} 0 {number(window / 500)}",
+        f"tran {number(step / 2)} {number(stop * 1.001)} 0 {number(step)}",
     ]
     for name, edge, in_level, out_edge in (
             ("rise", "rise", thresholds.input_rise, out_first),
@@ -85,7 +85,7 @@ def point_lines(point_id, slew, load, window, thresholds, vdd, positive):
 
 
 def arc_deck(kit, corner, netlist, cell, arc, inputs, output, points, thresholds):
-    """One deck for an arc and side state; points are (id, slew, load, window) in SI units."""
+    """One deck for an arc and side state; points are (id, slew, load, window, step) in SI units."""
     nodes = {arc.pin: "in", output: "out"}
     sides = []
     state = dict(arc.state)
@@ -96,8 +96,8 @@ def arc_deck(kit, corner, netlist, cell, arc, inputs, output, points, thresholds
         level = "{vdd}" if state[pin] else "0"
         sides.append(f"v{pin.lower()} side_{pin.lower()} 0 {level}")
     body = []
-    for point_id, slew, load, window in points:
-        body += point_lines(point_id, slew, load, window, thresholds, corner.vdd,
+    for point_id, slew, load, window, step in points:
+        body += point_lines(point_id, slew, load, window, step, thresholds, corner.vdd,
                             arc.sense == "positive_unate")
     fields = spice_deck.header_fields(kit, corner, netlist)
     return spice_deck.render(

@@ -1,0 +1,35 @@
+# Timing characterisation method
+
+We characterise each cell on the kit's own SPICE netlist with the kit's models (sky130: `libs.tech/combined`, section tt), which is the netlist and model set that `signoff` simulates. Kit facts live in `ovmargin/kits.toml`.
+
+## Arcs
+
+The arcs come from the output's Liberty function. For each input we find the side states under which toggling the input toggles the output (the Boolean difference), and each state gets one deck. A pin with one sensitising state is written as one timing group without `when`. A pin with several gets one group per state, with its `when` and sense, and a default group whose every entry is the largest value over the states.
+
+| cell | pins | side states per pin |
+| --- | --- | --- |
+| sky130_fd_sc_hd__inv_1 | A | 1 |
+| sky130_fd_sc_hd__nand2_1 | A, B | 1 |
+| sky130_fd_sc_hd__a2bb2o_1 | A1_N, A2_N, B1, B2 | 3 |
+
+## Decks
+
+A deck (`ovmargin/spice/templates/arc_timing.sp`) holds one arc and state. Its control block runs every grid point with `alterparam` and `reset`, so the models load once. Each point drives a straight ramp up and, one window later, down. The ramp's full swing time is the index slew times `slew_derate_from_library` over the span of the slew thresholds, so that its thresholded slew equals the index value. Delays run from the input's to the output's delay threshold, slews between the output's slew thresholds divided by the derate, all read from the kit's header. Pin capacitance is the charge delivered by the input source over one edge divided by VDD, taken at the smallest slew and load of the first side state.
+
+The window of a point is twice the ramp plus 20 unit delays scaled by the load, where the unit delay is a fifth of the corner's FO4 delay. A point whose output is not within 2% of VDD of its rail at the end of each window is run again with a window four times wider, up to three windows. The maximum time step is the smaller of a five-hundredth of the window and a twentieth of the load-scaled unit delay. The second bound matters for a slow ramp into a light load, whose output edge is short against the window. On a2bb2o_1 (A1_N rising, B1 high, 1075 ps slew, 0.5 fF) at 1.8 V a five-hundredth of the window alone gave an output slew of 18.03 ps, a tenth of the unit delay gave 17.00 ps, and steps four and sixteen times smaller gave 16.94 ps.
+
+A deck holds at most 40 points, so that the states of one cell share the worker pool. Every deck runs in its own folder with one ngspice thread, and its output is cached by the hash of the deck and its `.spiceinit`.
+
+## Grid
+
+Each arc starts from the kit's own index values for that table. The load index keeps the kit's physical values at every corner, with one input pin of the kit's inverter added below it where the kit's axis starts higher. At the ultra-low-voltage corners only the slew index is scaled, by the ratio of the FO4 delay at the corner to the FO4 delay at the nominal corner. The FO4 deck (`fo4.sp`) drives the kit's inverter through a like inverter into four more, over decade windows from 100 ps to 10 ms, and takes the narrowest window in which the output settles and the delay is under a tenth of the window.
+
+Refinement probes every midpoint of each axis along every grid line of the other, and the centre of every grid cell. An interval is split where a probe of any table of any side state differs from bilinear interpolation by more than 2.5% of the direct value and more than 1 ps, which is half of the bound that `signoff` checks between grid points. Probing runs up to four times, with up to three refinements between. An arc still off after that, or any point that fails to run, measure or settle, leaves its cell out of the view with the reason in `build/KIT/CORNER/cells/CELL.missing`.
+
+## Noise characterisation rules not built yet
+
+The noise view is not built. The second review of the plan left three rules for it, each a row in `signoff/pending`.
+
+- Propagation is judged at the end of a chain of reference inverters behind the loaded output, for characterisation, playback and the wide-bump height alike, because the 10% far-rail rule on the first output passes wide glitches that flip a chain. The path test adds a near-DC glitch.
+- The width axis starts at the narrowest propagating width of the lightest load. Where a heavier load cannot propagate a bump of any height, the entry holds a defined immune value that lookup, refinement and playback treat alike.
+- `make lib` plays back every noise table and leaves out and lists each cell that misses, and the CI noise sample includes a positive-unate arc with several side states.
