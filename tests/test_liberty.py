@@ -1,11 +1,10 @@
-"""Liberty reader, writer, tree edits, tokenizer and header facts on small inputs."""
 import gzip
 from pathlib import Path
 
 import pytest
 
-from ovmargin.liberty import (Attr, Complex, Group, LibertyError, Value, edit_delete, edit_set,
-                              facts, header_only, parse, read, tokenize, write, write_cell_file)
+from ovmargin.liberty import (Attr, LibertyError, Value, edit_delete, edit_set, facts, header_only,
+                              parse, read, tokenize, write, write_cell_file)
 from ovmargin.liberty.tokens import first_difference
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -18,10 +17,12 @@ def lib():
 
 
 def test_round_trip_keeps_tree_and_tokens(lib):
-    src = SMALL.read_text()
-    out = write(lib)
-    assert parse(out) == lib
-    assert first_difference(src, out, semicolons=False) is None
+    source = SMALL.read_text()
+    written = write(lib)
+    assert parse(written) == lib
+
+    # small.lib leaves out the semicolon after my_attr
+    assert first_difference(source, written, semicolons=False) is None
 
 
 def test_garbled_file_names_line_column_and_expected():
@@ -32,19 +33,19 @@ def test_garbled_file_names_line_column_and_expected():
 
 
 def test_gzip_input(tmp_path, lib):
-    p = tmp_path / "small.lib.gz"
-    p.write_bytes(gzip.compress(SMALL.read_bytes()))
-    assert read(p) == lib
+    path = tmp_path / "small.lib.gz"
+    path.write_bytes(gzip.compress(SMALL.read_bytes()))
+    assert read(path) == lib
 
 
 def test_comments_define_and_repeated_statements_survive(lib):
-    out = write(lib)
+    written = write(lib)
     for text in ("/* A small library for the Liberty reader tests. */", "/* units */",
                  "// end of the small library", "define(my_attr, cell, string);",
                  "define_group(my_group, cell);"):
-        assert text in out
+        assert text in written
     inv = lib.cell("inv")
-    assert [g.attr("when").text for g in inv.groups("leakage_power")] == ["A", "!A"]
+    assert [power.attr("when").text for power in inv.groups("leakage_power")] == ["A", "!A"]
     assert len(lib.group("wire_load", "tiny").complexes("fanout_length")) == 2
     assert inv.attr("my_attr") == Value("x", True)  # statement without its semicolon
 
@@ -53,41 +54,41 @@ def test_line_continuations_are_kept(lib):
     timing = lib.find("cell[inv]/pin[Y]/timing")[0]
     rise = timing.group("cell_rise", "delay_2x2").complexes("values")[0]
     fall = timing.group("cell_fall", "delay_2x2").complexes("values")[0]
-    assert [v.br for v in rise.values] == [True, False] and not rise.br
-    assert [v.br for v in fall.values] == [True, True] and fall.br
-    out = write(lib)
-    assert 'values("0.02, 0.03", \\\n' in out
-    assert 'values( \\\n' in out
+    assert [value.br for value in rise.values] == [True, False] and not rise.br
+    assert [value.br for value in fall.values] == [True, True] and fall.br
+    written = write(lib)
+    assert 'values("0.02, 0.03", \\\n' in written
+    assert 'values( \\\n' in written
 
 
 def test_values_are_source_text_and_numbers_on_demand(lib):
-    v = lib.attr("slew_derate_from_library")
-    assert v == Value("1.0") and v.number() == 1.0 and str(v.decimal()) == "1.0"
-    idx = lib.group("lu_table_template", "delay_2x2").complexes("index_1")[0].values[0]
-    assert idx.quoted and idx.text == "0.01, 0.1" and idx.floats() == [0.01, 0.1]
+    derate = lib.attr("slew_derate_from_library")
+    assert derate == Value("1.0") and derate.number() == 1.0 and str(derate.decimal()) == "1.0"
+    index = lib.group("lu_table_template", "delay_2x2").complexes("index_1")[0].values[0]
+    assert index.quoted and index.text == "0.01, 0.1" and index.floats() == [0.01, 0.1]
     with pytest.raises(LibertyError):
         Value("table_lookup").number()
 
 
 def test_tokens_catch_a_lost_statement(lib):
-    src = SMALL.read_text()
+    source = SMALL.read_text()
     inv = lib.cell("inv")
-    inv.children.remove(inv.groups("leakage_power")[1])  # a deliberately lossy parse
-    out = write(lib)
-    assert parse(out) == lib  # the tree round trip cannot see the loss
-    assert "leakage_power" in first_difference(src, out, semicolons=False)
+    inv.children.remove(inv.groups("leakage_power")[1])  # stands for a lossy parse
+    written = write(lib)
+    assert parse(written) == lib  # the tree round trip cannot see the loss
+    assert "leakage_power" in first_difference(source, written, semicolons=False)
 
 
 def test_tokenizer():
     text = 'a : "x,\\\ny" ; /* c */ values ("1", \\\n 2) ;'
-    assert [(k, t) for k, t, _ in tokenize(text)] == [
+    assert [(kind, token) for kind, token, _ in tokenize(text)] == [
         ("word", "a"), ("punct", ":"), ("string", '"x,y"'), ("punct", ";"), ("comment", "/* c */"),
         ("word", "values"), ("punct", "("), ("string", '"1"'), ("punct", ","), ("word", "2"),
         ("punct", ")"), ("punct", ";")]
 
 
 def test_tree_queries_and_edits(lib):
-    assert [c.name for c in lib.cells()] == ["inv", "nand2"]
+    assert [cell.name for cell in lib.cells()] == ["inv", "nand2"]
     with pytest.raises(LibertyError, match="no cell \\(nokit\\)"):
         lib.cell("nokit")
     nand = lib.cell("nand2")
@@ -104,10 +105,10 @@ def test_edit_by_path(lib):
     assert lib.cell("inv").attr("area").text == "4.0"
     path = "cell[nand2]/pin[Y]/timing[related_pin=A,when=!B]"
     assert edit_set(lib, path + "/timing_type", "combinational") == 1
-    t1, t2 = lib.find("cell[nand2]/pin[Y]/timing")
-    assert t1.attr("timing_type") is None and t2.attr("timing_type").text == "combinational"
+    when_b, when_not_b = lib.find("cell[nand2]/pin[Y]/timing")
+    assert when_b.attr("timing_type") is None and when_not_b.attr("timing_type").text == "combinational"
     assert edit_delete(lib, path + "/cell_rise") == 1
-    assert t1.groups("cell_rise") and not t2.groups("cell_rise")
+    assert when_b.groups("cell_rise") and not when_not_b.groups("cell_rise")
     with pytest.raises(LibertyError):
         edit_delete(lib, "cell[nokit]/area")
     with pytest.raises(LibertyError):
@@ -122,13 +123,13 @@ def test_cell_file_and_header(lib):
 
 
 def test_header_facts(lib):
-    h = facts(lib, "small.lib")
-    assert h.time_unit.scale == 1e-9 and h.time_unit.text == "1ns"
-    assert h.capacitive_load_unit.scale == 1e-12 and h.leakage_power_unit.scale == 1e-9
-    assert h.current_unit.scale == 1e-3 and h.pulling_resistance_unit.scale == 1e3
-    assert h.slew_lower_threshold_pct_rise == 20 and h.slew_upper_threshold_pct_fall == 80
-    assert h.slew_derate_from_library == 1.0 and h.nom_voltage == 1.8
-    assert h.default_operating_conditions == "tt" and h.voltage_map == {"VPWR": 1.8, "VGND": 0.0}
+    header = facts(lib, "small.lib")
+    assert header.time_unit.scale == 1e-9 and header.time_unit.text == "1ns"
+    assert header.capacitive_load_unit.scale == 1e-12 and header.leakage_power_unit.scale == 1e-9
+    assert header.current_unit.scale == 1e-3 and header.pulling_resistance_unit.scale == 1e3
+    assert header.slew_lower_threshold_pct_rise == 20 and header.slew_upper_threshold_pct_fall == 80
+    assert header.slew_derate_from_library == 1.0 and header.nom_voltage == 1.8
+    assert header.default_operating_conditions == "tt" and header.voltage_map == {"VPWR": 1.8, "VGND": 0.0}
     lib.complexes("capacitive_load_unit")[0].values[1] = Value("ff")
     assert facts(lib, "small.lib").capacitive_load_unit.scale == 1e-15
 

@@ -1,4 +1,3 @@
-"""Liberty reader and writer."""
 from .errors import LibertyError
 from .tree import Attr, Comment, Complex, Group, Value, edit_delete, edit_set
 from .reader import parse, read

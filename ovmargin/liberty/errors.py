@@ -1,5 +1,2 @@
-"""The one exception of the Liberty package."""
-
-
 class LibertyError(ValueError):
     """A Liberty file that cannot be read, or a request the library cannot meet."""

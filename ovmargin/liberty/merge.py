@@ -1,4 +1,3 @@
-"""Join per-cell libraries into one, and cut a library down to some cells."""
 from __future__ import annotations
 
 import re
@@ -10,51 +9,52 @@ from .writer import header_only
 
 _UNITS = ("time_unit", "capacitive_load_unit", "voltage_unit", "current_unit",
           "pulling_resistance_unit", "leakage_power_unit")
+
 # simple attributes that the cells inherit from the library
 _INHERITED = re.compile(r"slew_derate_from_library|default_\w+|nom_\w+|delay_model")
-# complex attributes keyed by their first value(s) rather than by name alone
+
+# complex attributes keyed by their first values as well as their name
 _KEYED = {"define": 2, "define_group": 2, "voltage_map": 1}
 
 
-def _norm_value(v) -> tuple:
-    """A value as numbers when it reads as a list of numbers, else as text."""
-    parts = [p for p in _SEP.split(_CONT.sub("", v.text)) if p]
+def _comparable_value(value) -> tuple:
+    parts = [part for part in _SEP.split(_CONT.sub("", value.text)) if part]
     try:
-        return tuple(float(p) for p in parts) if parts else ("",)
+        return tuple(float(part) for part in parts) if parts else ("",)
     except ValueError:
-        return (v.text.strip(),)
+        return (value.text.strip(),)
 
 
-def _norm(n):
-    """Comparison form: quoting, layout, comments and number spelling left out."""
-    t = type(n)
-    if t is Group:
-        return ("g", n.kind, tuple(_norm_value(v) for v in n.names),
-                tuple(_norm(c) for c in n.children if type(c) is not Comment))
-    if t is Attr:
-        return ("a", n.name, _norm_value(n.value))
-    return ("c", n.name, tuple(_norm_value(v) for v in n.values))
+def _comparable(node):
+    """Node without quoting, layout, comments or number spelling."""
+    kind = type(node)
+    if kind is Group:
+        return ("group", node.kind, tuple(_comparable_value(value) for value in node.names),
+                tuple(_comparable(child) for child in node.children if type(child) is not Comment))
+    if kind is Attr:
+        return ("attr", node.name, _comparable_value(node.value))
+    return ("complex", node.name, tuple(_comparable_value(value) for value in node.values))
 
 
-def _key(n):
-    """What a library-level statement defines, or None for a comment."""
-    t = type(n)
-    if t is Group:
-        return ("group", n.kind, n.name)
-    if t is Attr:
-        return ("attr", n.name)
-    if t is Complex:
-        k = _KEYED.get(n.name, 0)
-        return ("complex", n.name) + tuple(v.text for v in n.values[:k])
+def _key(node):
+    """What a library-level statement defines, None for a comment."""
+    kind = type(node)
+    if kind is Group:
+        return ("group", node.kind, node.name)
+    if kind is Attr:
+        return ("attr", node.name)
+    if kind is Complex:
+        count = _KEYED.get(node.name, 0)
+        return ("complex", node.name) + tuple(value.text for value in node.values[:count])
     return None
 
 
 def _label(key) -> str:
-    return f"{key[1]} ({', '.join(str(k) for k in key[2:])})" if len(key) > 2 else key[1]
+    return f"{key[1]} ({', '.join(str(part) for part in key[2:])})" if len(key) > 2 else key[1]
 
 
-def _source(lib: Group, i: int) -> str:
-    return f"input {i + 1} (library {lib.name})"
+def _source(library: Group, index: int) -> str:
+    return f"input {index + 1} (library {library.name})"
 
 
 def merge(libraries: list[Group], cell_order: list[str] | None = None) -> Group:
@@ -63,88 +63,109 @@ def merge(libraries: list[Group], cell_order: list[str] | None = None) -> Group:
     if not libraries:
         raise LibertyError("merge of no libraries")
     first = libraries[0]
-    out = header_only(first)
-    h0 = facts(first, _source(first, 0))
-    have = {}
-    for c in out.children:
-        k = _key(c)
-        if k is not None and k not in have:
-            have[k] = (c, 0)
+    first_source = _source(first, 0)
+    merged = header_only(first)
+    first_facts = facts(first, first_source)
+
+    # definitions of the first input
+    defined = {}
+    for child in merged.children:
+        key = _key(child)
+        if key is not None and key not in defined:
+            defined[key] = (child, 0)
+
     cells = {}
-    for i, lib in enumerate(libraries):
-        src = _source(lib, i)
-        if i:
-            h = facts(lib, src)
-            for k in _UNITS + THRESHOLDS:
-                a, b = getattr(h0, k), getattr(h, k)
-                if getattr(a, "scale", a) != getattr(b, "scale", b):
-                    raise LibertyError(f"{src}: {k} {getattr(b, 'text', b)} differs from "
-                                       f"{getattr(a, 'text', a)} in {_source(first, 0)}")
+    for index, library in enumerate(libraries):
+        source = _source(library, index)
+
+        # units and thresholds
+        if index:
+            library_facts = facts(library, source)
+            for name in _UNITS + THRESHOLDS:
+                expected, actual = getattr(first_facts, name), getattr(library_facts, name)
+                if getattr(expected, "scale", expected) != getattr(actual, "scale", actual):
+                    raise LibertyError(f"{source}: {name} {getattr(actual, 'text', actual)} differs from "
+                                       f"{getattr(expected, 'text', expected)} in {first_source}")
+
+        # cells and library-level definitions
         seen = set()
-        for c in lib.children:
-            if type(c) is Group and c.kind == "cell":
-                if c.name in cells:
-                    raise LibertyError(f"cell {c.name} is in {cells[c.name][1]} and in {src}")
-                cells[c.name] = (c, src)
+        for child in library.children:
+            if type(child) is Group and child.kind == "cell":
+                if child.name in cells:
+                    raise LibertyError(f"cell {child.name} is in {cells[child.name][1]} and in {source}")
+                cells[child.name] = (child, source)
                 continue
-            k = _key(c)
-            if k is None or not i:
+            key = _key(child)
+            if key is None or not index:
                 continue
-            seen.add(k)
-            inherited = k[0] == "attr" and _INHERITED.fullmatch(k[1])
-            if k in have:
-                other, j = have[k]
-                if (k[0] != "attr" or inherited) and _norm(other) != _norm(c):
-                    raise LibertyError(f"{src} defines {_label(k)} differently from "
-                                       f"{_source(libraries[j], j)}")
-            elif k[0] != "attr":
-                out.children.append(_copy(c))
-                have[k] = (c, i)
+            seen.add(key)
+            inherited = key[0] == "attr" and _INHERITED.fullmatch(key[1])
+            if key in defined:
+                other, other_index = defined[key]
+
+                # other simple attributes, such as date, keep the first input's value
+                if (key[0] != "attr" or inherited) and _comparable(other) != _comparable(child):
+                    raise LibertyError(f"{source} defines {_label(key)} differently from "
+                                       f"{_source(libraries[other_index], other_index)}")
+            elif key[0] != "attr":
+                merged.children.append(_copy(child))
+                defined[key] = (child, index)
             elif inherited:
-                raise LibertyError(f"{src} sets {k[1]}, which {_source(first, 0)} lacks")
-        if i:
-            for k in have:
-                if k[0] == "attr" and _INHERITED.fullmatch(k[1]) and k not in seen:
-                    raise LibertyError(f"{src} lacks {k[1]}, which {_source(first, 0)} sets")
+                raise LibertyError(f"{source} sets {key[1]}, which {first_source} lacks")
+
+        # An inherited attribute that an input leaves out would change its cells.
+        if index:
+            for key in defined:
+                if key[0] == "attr" and _INHERITED.fullmatch(key[1]) and key not in seen:
+                    raise LibertyError(f"{source} lacks {key[1]}, which {first_source} sets")
+
+    # cell order
     order = list(cells) if cell_order is None else list(cell_order)
-    unknown = [n for n in order if n not in cells]
+    unknown = [name for name in order if name not in cells]
     if unknown:
         raise LibertyError(f"cell_order names cells no input has: {', '.join(unknown)}")
     if len(set(order)) != len(order):
         raise LibertyError("cell_order names a cell twice")
-    left = [n for n in cells if n not in set(order)]
+    ordered = set(order)
+    left = [name for name in cells if name not in ordered]
     if left:
         raise LibertyError(f"cell_order leaves out cells: {', '.join(left)}")
-    out.children += [_copy(cells[n][0]) for n in order]
-    return out
+    merged.children += [_copy(cells[name][0]) for name in order]
+    return merged
 
 
-def _names(n, acc: set) -> None:
-    """Collect every group name and value text in `n`: what a template could be referenced by."""
-    t = type(n)
-    if t is Group:
-        acc.update(v.text for v in n.names)
-        for c in n.children:
-            _names(c, acc)
-    elif t is Attr:
-        acc.add(n.value.text)
-    elif t is Complex:
-        acc.update(v.text for v in n.values)
+def _collect_names(node, names: set) -> None:
+    """Every group name and value text in `node`, which is all a template could be referenced by."""
+    kind = type(node)
+    if kind is Group:
+        names.update(value.text for value in node.names)
+        for child in node.children:
+            _collect_names(child, names)
+    elif kind is Attr:
+        names.add(node.value.text)
+    elif kind is Complex:
+        names.update(value.text for value in node.values)
+
+
+def _is_template(node) -> bool:
+    return type(node) is Group and node.kind.endswith("_template")
 
 
 def subset(library: Group, cells: list[str]) -> Group:
     """The library with only `cells` (in that order) and the templates they use."""
     if len(set(cells)) != len(cells):
         raise LibertyError("subset names a cell twice")
-    out = header_only(library)
-    picked = [_copy(library.cell(n)) for n in cells]
+    result = header_only(library)
+    picked = [_copy(library.cell(name)) for name in cells]
+
     used = set()
-    for c in picked:
-        _names(c, used)
-    for c in out.children:
-        if not (type(c) is Group and c.kind.endswith("_template")):
-            _names(c, used)
-    out.children = [c for c in out.children if not (type(c) is Group and c.kind.endswith("_template")
-                                                    and c.name not in used)]
-    out.children += picked
-    return out
+    for cell in picked:
+        _collect_names(cell, used)
+    for child in result.children:
+        if not _is_template(child):
+            _collect_names(child, used)
+
+    result.children = [child for child in result.children
+                       if not (_is_template(child) and child.name not in used)]
+    result.children += picked
+    return result

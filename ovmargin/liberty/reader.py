@@ -1,94 +1,108 @@
-"""Liberty reader: lark LALR parser that builds the tree while it parses."""
 from __future__ import annotations
 
 import gzip
 import threading
 from pathlib import Path
 
-from lark import Lark, Transformer, Token
+from lark import Lark, Token, Transformer
 from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
 
 from .errors import LibertyError
 from .tree import Attr, Comment, Complex, Group, Value
 
+# terminal names in error messages
 _NAMES = {"WORD": "a name or bare value", "STRING": "a quoted string", "COMMENT": "a comment",
           "LPAR": "'('", "RPAR": "')'", "LBRACE": "'{'", "RBRACE": "'}'", "COLON": "':'",
           "SEMICOLON": "';'", "COMMA": "','", "$END": "end of file"}
 
 
-def _value(t: Token) -> Value:
-    return Value(t[1:-1], True) if t.type == "STRING" else Value(str(t))
+def _value(token: Token) -> Value:
+    return Value(token[1:-1], True) if token.type == "STRING" else Value(str(token))
 
 
-class _Build(Transformer):
-    text = ""
+# tree built during the LALR parse
+class _TreeBuilder(Transformer):
+    source = ""
 
-    def head(self, c):
-        # c = [WORD, LPAR, values..., RPAR]; a backslash in a gap is a continuation
-        text = self.text
-        vals = []
-        for i in range(2, len(c) - 1):
-            v = _value(c[i])
-            v.br = "\\" in text[c[i].end_pos:c[i + 1].start_pos]
-            vals.append(v)
-        return str(c[0]), vals, "\\" in text[c[1].end_pos:c[2].start_pos]
+    def head(self, children):
+        # WORD, LPAR, values, RPAR
+        source = self.source
 
-    def group(self, c):
-        kind, names, _ = c[0]
-        for v in names:
-            v.br = False
-        return Group(kind, names, [Comment(str(x)) if type(x) is Token else x for x in c[1:]])
+        # A backslash in the gap after a token is a line continuation there.
+        values = []
+        for i in range(2, len(children) - 1):
+            value = _value(children[i])
+            value.br = "\\" in source[children[i].end_pos:children[i + 1].start_pos]
+            values.append(value)
+        opening_br = "\\" in source[children[1].end_pos:children[2].start_pos]
+        return str(children[0]), values, opening_br
 
-    def complex(self, c):
-        return Complex(*c[0])
+    def group(self, children):
+        kind, names, _ = children[0]
 
-    def simple(self, c):
-        return Attr(str(c[0]), _value(c[1]))
+        # Drop continuations in group names, which the writer puts on one line.
+        for value in names:
+            value.br = False
 
-    def start(self, c):
-        i = next(i for i, x in enumerate(c) if type(x) is Group)
-        g = c[i]
-        g.before = [Comment(str(x)) for x in c[:i]]
-        g.after = [Comment(str(x)) for x in c[i + 1:]]
-        return g
+        body = [Comment(str(child)) if type(child) is Token else child for child in children[1:]]
+        return Group(kind, names, body)
+
+    def complex(self, children):
+        return Complex(*children[0])
+
+    def simple(self, children):
+        return Attr(str(children[0]), _value(children[1]))
+
+    def start(self, children):
+        index = next(i for i, child in enumerate(children) if type(child) is Group)
+        library = children[index]
+        library.before = [Comment(str(child)) for child in children[:index]]
+        library.after = [Comment(str(child)) for child in children[index + 1:]]
+        return library
 
 
-_build = _Build()
+_builder = _TreeBuilder()
 _parser = Lark.open("liberty.lark", rel_to=__file__, parser="lalr", lexer="contextual",
-                    transformer=_build)
+                    transformer=_builder)
+
+# The builder holds the text being parsed, so one parse runs at a time.
 _lock = threading.Lock()
 
 
 def _expected(names) -> str:
-    return ", ".join(sorted(_NAMES.get(n, n) for n in names))
+    return ", ".join(sorted(_NAMES.get(name, name) for name in names))
 
 
 def parse(text: str, filename: str = "<string>") -> Group:
-    """Parse Liberty source; return the top-level (library) group."""
+    """The top-level (library) group of Liberty source `text`."""
     try:
         with _lock:
-            _build.text = text
+            _builder.source = text
             try:
                 return _parser.parse(text)
             finally:
-                _build.text = ""
-    except UnexpectedInput as e:
-        where = f"{filename}:{e.line}:{e.column}:"
-        if isinstance(e, UnexpectedToken):
-            got = "end of file" if e.token.type == "$END" else repr(str(e.token))
-            msg = f"unexpected {got}, expected {_expected(e.expected)}"
-        elif isinstance(e, UnexpectedCharacters):
-            ch = text[e.pos_in_stream]
-            msg = "string without its closing quote" if ch == '"' else f"unexpected character {ch!r}"
-            if e.allowed and ch != '"':
-                msg += f", expected {_expected(e.allowed)}"
-        elif isinstance(e, UnexpectedEOF):
+                _builder.source = ""
+    except UnexpectedInput as error:
+        where = f"{filename}:{error.line}:{error.column}:"
+        if isinstance(error, UnexpectedToken):
+            found = "end of file" if error.token.type == "$END" else repr(str(error.token))
+            message = f"unexpected {found}, expected {_expected(error.expected)}"
+        elif isinstance(error, UnexpectedCharacters):
+            character = text[error.pos_in_stream]
+            if character == '"':
+                message = "string without its closing quote"
+            else:
+                message = f"unexpected character {character!r}"
+                if error.allowed:
+                    message += f", expected {_expected(error.allowed)}"
+        elif isinstance(error, UnexpectedEOF):
             line = text.count("\n") + 1
-            where = f"{filename}:{line}:{len(text) - text.rfind(chr(10))}:"
-            msg = f"unexpected end of file, expected {_expected(e.expected)}"
+            column = len(text) - text.rfind("\n")
+            where = f"{filename}:{line}:{column}:"
+            message = f"unexpected end of file, expected {_expected(error.expected)}"
         else:
-            msg = str(e)
-        raise LibertyError(f"{where} {msg}") from None
+            message = str(error)
+        raise LibertyError(f"{where} {message}") from None
 
 
 def load(path) -> str:

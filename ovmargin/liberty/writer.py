@@ -1,61 +1,62 @@
-"""Liberty writer: 4-space indentation, one statement a line, values as in the source."""
 from __future__ import annotations
 
 from .tree import Attr, Comment, Complex, Group, _copy
 
 
-def _v(v) -> str:
-    return f'"{v.text}"' if v.quoted else v.text
+def _source_text(value) -> str:
+    return f'"{value.text}"' if value.quoted else value.text
 
 
-def _complex(c: Complex, pad: str) -> str:
-    more = "\\\n" + pad + "    "
-    s = [c.name, "(", " " + more if c.br else ""]
-    last = len(c.values) - 1
-    for i, v in enumerate(c.values):
-        s.append(_v(v))
+def _complex(complex_attr: Complex, pad: str) -> str:
+    continuation = "\\\n" + pad + "    "
+    parts = [complex_attr.name, "(", " " + continuation if complex_attr.br else ""]
+    last = len(complex_attr.values) - 1
+    for i, value in enumerate(complex_attr.values):
+        parts.append(_source_text(value))
         if i < last:
-            s.append(",")
-        if v.br:
-            s.append(" " + more)
+            parts.append(",")
+        if value.br:
+            parts.append(" " + continuation)
         elif i < last:
-            s.append(" ")
-    s.append(");")
-    return "".join(s)
+            parts.append(" ")
+    parts.append(");")
+    return "".join(parts)
 
 
-def _group(g: Group, pad: str, out: list) -> None:
-    out.append(f"{pad}{g.kind} ({', '.join(_v(v) for v in g.names)}) {{\n")
+def _group(group: Group, pad: str, out: list) -> None:
+    out.append(f"{pad}{group.kind} ({', '.join(_source_text(value) for value in group.names)}) {{\n")
     inner = pad + "    "
-    for c in g.children:
-        t = type(c)
-        if t is Attr:
-            out.append(f"{inner}{c.name} : {_v(c.value)};\n")
-        elif t is Complex:
-            out.append(inner + _complex(c, inner) + "\n")
-        elif t is Group:
-            _group(c, inner, out)
+    for child in group.children:
+        kind = type(child)
+        if kind is Attr:
+            out.append(f"{inner}{child.name} : {_source_text(child.value)};\n")
+        elif kind is Complex:
+            out.append(inner + _complex(child, inner) + "\n")
+        elif kind is Group:
+            _group(child, inner, out)
         else:
-            out.append(inner + c.text + "\n")
+            out.append(inner + child.text + "\n")
     out.append(pad + "}\n")
 
 
 def write(group: Group) -> str:
-    out = [c.text + "\n" for c in group.before]
+    out = [comment.text + "\n" for comment in group.before]
     _group(group, "", out)
-    out += [c.text + "\n" for c in group.after]
+    out += [comment.text + "\n" for comment in group.after]
     return "".join(out)
 
 
 def header_only(library: Group) -> Group:
     """A copy of the library without its cells."""
-    return Group(library.kind, [_copy(v) for v in library.names],
-                 [_copy(c) for c in library.children if not (type(c) is Group and c.kind == "cell")],
-                 [Comment(c.text) for c in library.before], [Comment(c.text) for c in library.after])
+    return Group(library.kind, [_copy(value) for value in library.names],
+                 [_copy(child) for child in library.children
+                  if not (type(child) is Group and child.kind == "cell")],
+                 [Comment(comment.text) for comment in library.before],
+                 [Comment(comment.text) for comment in library.after])
 
 
 def write_cell_file(library: Group, cell_name: str) -> str:
     """Liberty text of the library header and the one cell `cell_name`."""
-    g = header_only(library)
-    g.children.append(library.cell(cell_name))
-    return write(g)
+    single = header_only(library)
+    single.children.append(library.cell(cell_name))
+    return write(single)
