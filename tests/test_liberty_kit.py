@@ -1,4 +1,4 @@
-"""Round trip of the shipped sky130 HD typical library, read from $PDK_ROOT."""
+import gzip
 import os
 from pathlib import Path
 
@@ -8,24 +8,52 @@ from ovmargin.liberty import facts, parse, write
 from ovmargin.liberty.reader import load
 from ovmargin.liberty.tokens import first_difference
 
-LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+SKY130 = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+SG13G2 = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+ASAP7 = "platforms/asap7/lib/NLDM/asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz"
 
 
-def kit_file(rel: str) -> Path:
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root) / rel
+def kit_file(variable: str, relative: str) -> Path:
+    root = os.environ.get(variable)
+    assert root, f"{variable} is not set"
+    path = Path(root) / relative
     assert path.is_file(), f"missing kit file {path}"
     return path
 
 
+def assert_round_trip(source: str, library, semicolons: bool = True) -> None:
+    written = write(library)
+    assert parse(written, "written") == library
+    assert first_difference(source, written, semicolons) is None
+
+
 @pytest.mark.slow
 def test_sky130_round_trip():
-    path = kit_file(LIB)
-    src = load(path)
-    lib = parse(src, str(path))
-    assert len(lib.cells()) == 428
-    assert facts(lib, str(path)).time_unit.scale == 1e-9
-    out = write(lib)
-    assert parse(out, "written") == lib
-    assert first_difference(src, out) is None
+    path = kit_file("PDK_ROOT", SKY130)
+    source = load(path)
+    library = parse(source, str(path))
+    assert len(library.cells()) == 428
+    assert facts(library, str(path)).time_unit.scale == 1e-9
+    assert_round_trip(source, library)
+
+
+@pytest.mark.slow
+def test_sg13g2_round_trip():
+    path = kit_file("PDK_ROOT", SG13G2)
+    source = load(path)
+    library = parse(source, str(path))
+    assert len(library.cells()) == 84
+    assert facts(library, str(path)).time_unit.scale == 1e-9
+    assert_round_trip(source, library)
+
+
+@pytest.mark.slow
+def test_asap7_gzip_round_trip():
+    path = kit_file("FLOW_HOME", ASAP7)
+    assert path.read_bytes()[:2] == b"\x1f\x8b", f"{path} is not gzip"
+    source = load(path)
+    assert source == gzip.decompress(path.read_bytes()).decode("utf-8")
+    library = parse(source, str(path))
+    assert len(library.cells()) == 56
+    assert facts(library, str(path)).time_unit.scale == 1e-12
+    assert_round_trip(source, library)
