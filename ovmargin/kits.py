@@ -33,14 +33,12 @@ class Kit:
     studied: tuple
     mapping: tuple
     inverter: str
+    inverter_pins: tuple
     benchmark: dict
 
     @property
     def cells(self):
         return self.studied + self.mapping
-
-    def corner(self, name):
-        return parse_corner(name)
 
 
 def expand(path):
@@ -74,6 +72,7 @@ def load(name):
         studied=tuple(entry["studied"]),
         mapping=tuple(entry["mapping"]),
         inverter=entry["inverter"],
+        inverter_pins=tuple(entry["inverter_pins"]),
         benchmark=dict(entry["benchmark"]),
     )
 

@@ -13,13 +13,7 @@ class Fo4Error(Exception):
 def fo4_deck(kit, corner, netlist):
     """An inverter shaped by a like inverter and loaded by four more, swept over decade windows."""
     cell = kit.inverter
-    ports = spice_deck.subckt_ports(str(netlist))[cell]
-    data = [port for port in ports if port not in kit.power + kit.ground]
-    if len(data) != 2:
-        raise Fo4Error(f"{cell} should have one input and one output, has {data}")
-    pin_in, pin_out = data  # kit netlists list the input before the output
-    if spice_deck.subckt_ports(str(netlist))[cell].index(pin_in) > ports.index(pin_out):
-        pin_in, pin_out = pin_out, pin_in
+    pin_in, pin_out = kit.inverter_pins
 
     def stage(name, node_in, node_out):
         return spice_deck.instance(kit, netlist, cell, {pin_in: node_in, pin_out: node_out}, name)
