@@ -54,7 +54,7 @@ First review
      - ``report_dcalc`` does not print an arc's ``when``, so a dropped ``when`` went unseen.
      - high
      - The arc dump prints ``when``, sense and type. Merged cells are also compared with their inputs as trees.
-     - The tree comparison is in ``tests/test_liberty_merge.py``. The OpenSTA dump (``ovmargin:tcl:arc-dump``) and its planted fault (``ovmargin:fault:merge-drops-when``) are not built.
+     - The tree comparison is in ``tests/test_liberty_merge.py``, and the planted fault ``merge_drops_when`` in ``signoff/sky130hd.toml`` fails it. The OpenSTA dump (``ovmargin:tcl:arc-dump``) is not built, so the fault is not yet caught there (``ovmargin:fault:merge-drops-when``).
    * - R9
      - ``[[rebuilt]]`` would have compared a one-cell rebuild with the whole committed library.
      - high
