@@ -29,4 +29,4 @@ Rows are slew points by load points after refinement, starting from the kit's 7 
 | a2bb2o_1 | B1 | 9 x 7 | 11 x 9 |
 | a2bb2o_1 | B2 | 9 x 7 | 11 x 10 |
 
-The FO4 delay of inv_1 is 58.6 ps at 1.8 V and 8.80 us at 0.4 V, so the 0.4 V slew index is the kit's scaled by 1.50e5. The ngspice runs of the build were 18, 43 and 84 decks for the three cells at 1.8 V, and 46, 66 and 96 at 0.4 V, some of the 1.8 V decks coming from the cache of an earlier run of the same decks.
+The FO4 delay of inv_1 is 58.6 ps at 1.8 V and 8.80 us at 0.4 V, so the 0.4 V slew index is the kit's scaled by 1.50e5. The build ran 23, 37 and 84 decks for the three cells at 1.8 V and 46, 66 and 96 at 0.4 V. Of these, 5 and 34 decks at 1.8 V and all 46 of inv_1 at 0.4 V came from the cache of an interrupted run of the same decks.
