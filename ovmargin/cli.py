@@ -105,9 +105,13 @@ def main(argv=None):
     step.set_defaults(run=command_roundtrip)
 
     args = parser.parse_args(argv)
+    from .spice.deck import DeckError
+    from .spice.run import SpiceError
+    from .timing.flow import FlowError
+    from .timing.fo4 import Fo4Error
     try:
         args.run(args)
-    except (kits.KitError, liberty.LibertyError) as error:
+    except (kits.KitError, liberty.LibertyError, DeckError, SpiceError, FlowError, Fo4Error) as error:
         sys.exit(f"ovmargin: {error}")
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from ovmargin import kits, liberty
+from ovmargin.spice import deck as spice_deck
 from ovmargin.timing import flow
 
 CASES = Path(__file__).parent / "cases" / "timing"
@@ -49,3 +50,18 @@ def test_missing_model_file_leaves_the_cell_out(tmp_path):
     assert not (build / "cells" / "sky130_fd_sc_hd__inv_1.lib").exists()
     reason = (build / "cells" / "sky130_fd_sc_hd__inv_1.missing").read_text()
     assert "nomodels.lib.spice" in reason
+
+
+def test_finfet_netlist_gets_n_devices_without_w(tmp_path):
+    source = Path(__file__).parent / "cases" / "spice" / "finfet_cell.sp"
+    kit = replace(kits.load("asap7"), netlist=str(source))
+    text = spice_deck.netlist_path(kit, tmp_path).read_text()
+    devices = [line for line in text.splitlines() if line[:1] in "MN"]
+    assert [line.split()[0] for line in devices] == ["N0", "N1"]
+    assert all("W=" not in line and "nfin=3" in line and "L=2e-08" in line for line in devices)
+
+
+def test_missing_netlist_fails(tmp_path):
+    kit = replace(kits.load("sky130hd"), netlist=str(tmp_path / "nocells.spice"))
+    with pytest.raises(spice_deck.DeckError, match="nocells.spice"):
+        spice_deck.netlist_path(kit, tmp_path)

@@ -29,10 +29,13 @@ def netlist_path(kit, build_dir):
         raise DeckError(f"netlist {source} is missing")
     if not kit.rename_m_to_n:
         return source
-    target = Path(build_dir) / "netlist" / source.name
+    target = (Path(build_dir) / "netlist" / source.name).resolve()
     if not target.exists() or target.stat().st_mtime < source.stat().st_mtime:
         target.parent.mkdir(parents=True, exist_ok=True)
         text = re.sub(r"^M(\S+)", r"N\1", source.read_text(), flags=re.MULTILINE)
+
+        # BSIM-CMG sizes a FinFET by nfin and has no W
+        text = re.sub(r"^(N\S+ .*?) W=\S+", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
         target.write_text(text)
     return target
 
