@@ -3,11 +3,10 @@ CORNER ?= tt_025C_0v40
 PYTHON ?= python3
 OVM = $(PYTHON) -m ovmargin.cli
 
-CELLS_sky130hd = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__a2bb2o_1
+CELLS_sky130hd = sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 CELLS_ihp-sg13g2 =
 CELLS_asap7 =
 CELLS ?= $(CELLS_$(KIT))
-CORNERS_sky130hd = tt_025C_1v80 tt_025C_0v40
 
 BUILD = build/$(KIT)/$(CORNER)
 KITLIB = build/$(KIT)/kit.lib
