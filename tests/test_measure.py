@@ -72,3 +72,15 @@ def test_unsettled_point_is_refused():
     assert isinstance(measure.read_point(values, 1.8, THRESHOLDS, True), measure.PointResult)
     values["v_end"] = 1.8 * 0.021
     assert measure.read_point(values, 1.8, THRESHOLDS, True) == "unsettled"
+
+
+def test_other_outputs_are_left_open():
+    kit = replace(kits.load("sky130hd"), models=(), power=(), ground=())
+    corner = kits.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
+    arc = Arc("A", "Y", (), "", "positive_unate")
+    points = [("p0", 1e-13, LOAD, 40 * TAU, TAU / 50)]
+    deck = measure.arc_deck(kit, corner, CASES / "rc_cell.sp", "rc_pair", arc, ["A"], "Y", points,
+                            THRESHOLDS, open_outputs=["Z"])
+    assert "xdut in out open_z rc_pair" in deck.splitlines()
+    with pytest.raises(spice_deck.DeckError, match="port Z"):
+        measure.arc_deck(kit, corner, CASES / "rc_cell.sp", "rc_pair", arc, ["A"], "Y", points, THRESHOLDS)

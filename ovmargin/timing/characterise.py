@@ -74,7 +74,7 @@ def key(slew, load):
 class ArcSolver:
     """Grid points and midpoint probes of every side state of every pin of one cell."""
 
-    def __init__(self, runner, kit, corner, netlist, cell, inputs, output, thresholds, window):
+    def __init__(self, runner, kit, corner, netlist, cell, inputs, output, thresholds, window, open_outputs):
         self.runner = runner
         self.kit = kit
         self.corner = corner
@@ -84,6 +84,7 @@ class ArcSolver:
         self.output = output
         self.thresholds = thresholds
         self.window = window
+        self.open_outputs = open_outputs
         self.results = {}            # (pin, state index) -> {key: PointResult}
 
     def solve(self, requests):
@@ -100,7 +101,8 @@ class ArcSolver:
                                 self.window.step(slew, load, 4 ** attempt))
                                for number, (slew, load) in enumerate(chunk)]
                     decks.append(measure.arc_deck(self.kit, self.corner, self.netlist, self.cell, arc,
-                                                  self.inputs, self.output, entries, self.thresholds))
+                                                  self.inputs, self.output, entries, self.thresholds,
+                                                  self.open_outputs))
                     order.append((arc, index, chunk))
             if not decks:
                 return
@@ -160,14 +162,14 @@ def intervals_to_split(slews, loads, table, direct):
 
 
 def characterise(runner, kit, corner, netlist, cell, inputs, output, function_text, grids,
-                 thresholds, fo4):
-    """grids: {pin: (slews, loads)} in seconds and farads. Returns CellTables or raises."""
+                 thresholds, fo4, open_outputs=()):
+    """Arcs into one output; grids: {pin: (slews, loads)} in seconds and farads. Returns CellTables or raises."""
     arcs_by_pin = cell_arcs(function_text, inputs, output)
     missing = [pin for pin in inputs if pin not in arcs_by_pin]
     if missing:
         raise CharacteriseError(f"{cell}: pins {missing} never switch {output}")
     solver = ArcSolver(runner, kit, corner, netlist, cell, inputs, output, thresholds,
-                       Window(fo4, thresholds))
+                       Window(fo4, thresholds), tuple(open_outputs))
     grid = {pin: (list(grids[pin][0]), list(grids[pin][1])) for pin in inputs}
     worst = {pin: 0.0 for pin in inputs}
     settled = set()

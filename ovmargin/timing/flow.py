@@ -5,7 +5,7 @@ from .. import kits, liberty
 from ..spice import deck as spice_deck
 from ..spice.run import Runner
 from . import fo4 as fo4_module
-from .characterise import CharacteriseError, characterise
+from .characterise import CellTables, CharacteriseError, characterise
 from .measure import Thresholds
 from .view import cell_library, corner_header
 
@@ -87,17 +87,19 @@ def characterise_cell(kit, corner, cell_name, kit_path, build, workers=None):
 
     inputs = [pin.name for pin in kit_cell.groups("pin") if pin.attr("direction").text == "input"]
     outputs = [pin for pin in kit_cell.groups("pin") if pin.attr("direction").text == "output"]
-    if len(outputs) != 1:
-        raise FlowError(f"{cell_name}: one output expected, found {len(outputs)}")
-    output = outputs[0].name
-    function = outputs[0].attr("function").text
-    grids = {pin: pin_grid(kit_cell, pin, output, facts, fo4["ratio"],
-                           fo4["nominal"]["input_capacitance"]) for pin in inputs}
+    if not outputs or any(pin.attr("three_state") is not None for pin in outputs):
+        raise FlowError(f"{cell_name}: needs one or more outputs without three_state")
 
     summary = {"cell": cell_name, "corner": corner.name}
+    result = CellTables(cell_name)
     try:
-        result = characterise(runner, kit, corner, netlist, cell_name, inputs, output, function,
-                              grids, thresholds, fo4["corner_fo4"])
+        for output in outputs:
+            others = [pin.name for pin in outputs if pin is not output]
+            grids = {pin: pin_grid(kit_cell, pin, output.name, facts, fo4["ratio"],
+                                   fo4["nominal"]["input_capacitance"]) for pin in inputs}
+            part = characterise(runner, kit, corner, netlist, cell_name, inputs, output.name,
+                                output.attr("function").text, grids, thresholds, fo4["corner_fo4"], others)
+            result.pins += part.pins
     except CharacteriseError as error:
         (cells / f"{cell_name}.missing").write_text(f"{error}\n")
         print(f"left out: {error}")
@@ -112,9 +114,9 @@ def characterise_cell(kit, corner, cell_name, kit_path, build, workers=None):
     library = cell_library(header, kit_cell, result, facts.time_unit.scale, facts.capacitive_load_unit.scale)
     (cells / f"{cell_name}.lib").write_text(liberty.write(library))
     summary.update(runs=runner.runs, cached=runner.cached,
-                   pins={arc.pin: {"grid": [len(arc.slews), len(arc.loads)],
-                                   "refinements": arc.refinements,
-                                   "worst_midpoint_pct": round(arc.worst_midpoint_pct, 3)}
+                   pins={(arc.pin if len(outputs) == 1 else f"{arc.pin}-{arc.output}"):
+                         {"grid": [len(arc.slews), len(arc.loads)], "refinements": arc.refinements,
+                          "worst_midpoint_pct": round(arc.worst_midpoint_pct, 3)}
                          for arc in result.pins})
     (cells / f"{cell_name}.json").write_text(json.dumps(summary, indent=2) + "\n")
     return result

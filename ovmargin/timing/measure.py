@@ -84,9 +84,10 @@ def point_lines(point_id, slew, load, window, step, thresholds, vdd, positive):
     return lines
 
 
-def arc_deck(kit, corner, netlist, cell, arc, inputs, output, points, thresholds):
+def arc_deck(kit, corner, netlist, cell, arc, inputs, output, points, thresholds, open_outputs=()):
     """One deck for an arc and side state; points are (id, slew, load, window, step) in SI units."""
     nodes = {arc.pin: "in", output: "out"}
+    nodes.update({name: f"open_{name.lower()}" for name in open_outputs})
     sides = []
     state = dict(arc.state)
     for pin in inputs:

@@ -81,7 +81,9 @@ def cell_group(kit_cell, result, time_unit, cap_unit):
     for pg_pin in kit_cell.groups("pg_pin"):
         cell.append(pg_pin.copy())
 
-    by_pin = {arc.pin: arc for arc in result.pins}
+    by_pin = {}
+    for arc in result.pins:
+        by_pin.setdefault(arc.pin, arc)
     templates = set()
     for kit_pin in kit_cell.groups("pin"):
         pin = Group("pin", [Value(kit_pin.name, quoted=True)])
