@@ -63,6 +63,13 @@ def command_roundtrip(args):
         Path(args.out).write_text(text)
 
 
+def corner_arguments(step):
+    step.add_argument("--kit", required=True)
+    step.add_argument("--corner", required=True)
+    step.add_argument("--build", required=True)
+    step.add_argument("--workers", type=int)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ovmargin")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -73,19 +80,13 @@ def main(argv=None):
     step.set_defaults(run=command_extract)
 
     step = sub.add_parser("fo4", help="fanout-of-four delay at a corner and its ratio to nominal")
-    step.add_argument("--kit", required=True)
-    step.add_argument("--corner", required=True)
-    step.add_argument("--build", required=True)
-    step.add_argument("--workers", type=int)
+    corner_arguments(step)
     step.set_defaults(run=command_fo4)
 
     step = sub.add_parser("cell", help="timing view of one cell at one corner")
-    step.add_argument("--kit", required=True)
-    step.add_argument("--corner", required=True)
+    corner_arguments(step)
     step.add_argument("--cell", required=True)
     step.add_argument("--kit-lib", required=True)
-    step.add_argument("--build", required=True)
-    step.add_argument("--workers", type=int)
     step.set_defaults(run=command_cell)
 
     step = sub.add_parser("merge", help="join per-cell libraries, in the order given")

@@ -28,32 +28,18 @@ def assert_round_trip(source: str, library, semicolons: bool = True) -> None:
 
 
 @pytest.mark.slow
-def test_sky130_round_trip():
-    path = kit_file("PDK_ROOT", SKY130)
+@pytest.mark.parametrize("variable, relative, cells, time_unit", [
+    ("PDK_ROOT", SKY130, 428, 1e-9),
+    ("PDK_ROOT", SG13G2, 84, 1e-9),
+    ("FLOW_HOME", ASAP7, 56, 1e-12),
+], ids=["sky130", "sg13g2", "asap7"])
+def test_kit_round_trip(variable, relative, cells, time_unit):
+    path = kit_file(variable, relative)
     source = load(path)
+    if relative.endswith(".gz"):
+        assert path.read_bytes()[:2] == b"\x1f\x8b", f"{path} is not gzip"
+        assert source == gzip.decompress(path.read_bytes()).decode("utf-8")
     library = parse(source, str(path))
-    assert len(library.cells()) == 428
-    assert facts(library, str(path)).time_unit.scale == 1e-9
-    assert_round_trip(source, library)
-
-
-@pytest.mark.slow
-def test_sg13g2_round_trip():
-    path = kit_file("PDK_ROOT", SG13G2)
-    source = load(path)
-    library = parse(source, str(path))
-    assert len(library.cells()) == 84
-    assert facts(library, str(path)).time_unit.scale == 1e-9
-    assert_round_trip(source, library)
-
-
-@pytest.mark.slow
-def test_asap7_gzip_round_trip():
-    path = kit_file("FLOW_HOME", ASAP7)
-    assert path.read_bytes()[:2] == b"\x1f\x8b", f"{path} is not gzip"
-    source = load(path)
-    assert source == gzip.decompress(path.read_bytes()).decode("utf-8")
-    library = parse(source, str(path))
-    assert len(library.cells()) == 56
-    assert facts(library, str(path)).time_unit.scale == 1e-12
+    assert len(library.cells()) == cells
+    assert facts(library, str(path)).time_unit.scale == time_unit
     assert_round_trip(source, library)

@@ -6,11 +6,17 @@ We characterise each cell on the kit's own SPICE netlist with the kit's models (
 
 The arcs come from the output's Liberty function. For each input we find the side states under which toggling the input toggles the output (the Boolean difference), and each state gets one deck. A pin with one sensitising state is written as one timing group without `when`. A pin with several gets one group per state, with its `when` and sense, and a default group whose every entry is the largest value over the states.
 
+A cell with several outputs gets the arcs of each output from that output's function, with the other outputs left open in its decks.
+
 | cell | pins | side states per pin |
 | --- | --- | --- |
-| sky130_fd_sc_hd__inv_1 | A | 1 |
-| sky130_fd_sc_hd__nand2_1 | A, B | 1 |
+| sky130_fd_sc_hd__inv_1, buf_1 | A | 1 |
+| sky130_fd_sc_hd__nand2_1, nor2_1 | A, B | 1 |
 | sky130_fd_sc_hd__a2bb2o_1 | A1_N, A2_N, B1, B2 | 3 |
+| sky130_fd_sc_hd__mux2i_2 | A0, A1 | 2 |
+| sky130_fd_sc_hd__mux2i_2 | S | 2, of opposite senses |
+| sky130_fd_sc_hd__fa_1 | A, B, CIN to COUT | 2 |
+| sky130_fd_sc_hd__fa_1 | A, B, CIN to SUM | 4, two of each sense |
 
 ## Decks
 
