@@ -9,7 +9,7 @@ from .interp import bilinear, midpoints, refine_index, split_intervals
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 REL_TOL = 0.025          # half of signoff's 5% between grid points
 ABS_TOL = 1e-12          # half of signoff's 2 ps, in seconds
-PROBE_ROUNDS = 4         # midpoint checks; up to three refinements between them
+PROBE_ROUNDS = 6         # midpoint checks; up to five refinements between them
 WINDOW_TRIES = 3         # each retry widens the window four times
 WINDOW_DELAYS = 20       # window in unit delays, t_u = FO4 delay / 5
 CHUNK = 40               # points a deck, so that decks of one state share the pool
