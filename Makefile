@@ -14,10 +14,9 @@ VIEW = $(BUILD)/$(KIT)_ovmargin_$(CORNER).lib
 LIBDIR = lib/$(KIT)/$(CORNER)
 
 # CI sample and its budget on two cores, in seconds
-SAMPLE_KIT = sky130hd
-SAMPLE_CORNER = tt_025C_0v40
-SAMPLE_CELLS = sky130_fd_sc_hd__nand2_1
 SAMPLE_BUDGET = 900
+SAMPLE_STEPS = $(MAKE) KIT=sky130hd CORNER=tt_025C_0v40 CELLS=sky130_fd_sc_hd__nand2_1 views && \
+    $(MAKE) KIT=ihp-sg13g2 CORNER=tt_025C_1v20 CELLS=sg13g2_inv_1 views
 
 .PHONY: views lib test sample check ci clean
 
@@ -47,12 +46,13 @@ test:
 	$(PYTHON) -m pytest -q
 
 sample:
-	rm -rf build/$(SAMPLE_KIT)/$(SAMPLE_CORNER)
-	$(PYTHON) -m ovmargin.budget --seconds $(SAMPLE_BUDGET) --build build/$(SAMPLE_KIT) -- \
-	    taskset -c 0,1 $(MAKE) KIT=$(SAMPLE_KIT) CORNER=$(SAMPLE_CORNER) CELLS="$(SAMPLE_CELLS)" views
+	rm -rf build/sky130hd/tt_025C_0v40 build/ihp-sg13g2/tt_025C_1v20
+	$(PYTHON) -m ovmargin.budget --seconds $(SAMPLE_BUDGET) --build build/sky130hd --build build/ihp-sg13g2 -- \
+	    taskset -c 0,1 sh -c '$(SAMPLE_STEPS)'
 
 check: sample
 	signoff run signoff/sky130hd.toml
+	signoff run signoff/ihp-sg13g2.toml
 
 ci: test check
 	@echo "signoff/pending, what is not met or not built yet:"

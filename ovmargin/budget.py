@@ -5,16 +5,17 @@ import time
 from pathlib import Path
 
 
-def count_runs(build):
-    folder = Path(build) / "run"
-    return sum(1 for _ in folder.iterdir()) if folder.exists() else 0
+def count_runs(builds):
+    folders = [Path(build) / "run" for build in builds]
+    return sum(sum(1 for _ in folder.iterdir()) for folder in folders if folder.exists())
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ovmargin.budget",
                                      description="run a build step and hold it to its budget row")
     parser.add_argument("--seconds", type=float, required=True)
-    parser.add_argument("--build", required=True, help="kit build folder whose run/ counts ngspice runs")
+    parser.add_argument("--build", required=True, action="append",
+                        help="kit build folder whose run/ counts ngspice runs, once for each kit")
     parser.add_argument("command", nargs=argparse.REMAINDER)
     args = parser.parse_args(argv)
     command = args.command[1:] if args.command[:1] == ["--"] else args.command

@@ -25,3 +25,11 @@ def test_runs_are_counted(tmp_path, capsys):
     script = f"import os; [os.makedirs(r'{tmp_path}/run/' + name) for name in 'abc']"
     budget.main(["--seconds", "60", "--build", str(tmp_path), "--", sys.executable, "-c", script])
     assert "3 ngspice runs" in capsys.readouterr().out
+
+
+def test_runs_of_every_kit_are_counted(tmp_path, capsys):
+    script = (f"import os; os.makedirs(r'{tmp_path}/one/run/a'); "
+              f"os.makedirs(r'{tmp_path}/two/run/b'); os.makedirs(r'{tmp_path}/two/run/c')")
+    budget.main(["--seconds", "60", "--build", str(tmp_path / "one"), "--build", str(tmp_path / "two"),
+                 "--", sys.executable, "-c", script])
+    assert "3 ngspice runs" in capsys.readouterr().out
