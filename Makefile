@@ -3,7 +3,7 @@ CORNER ?= tt_025C_0v40
 PYTHON ?= python3
 OVM = $(PYTHON) -m ovmargin.cli
 
-CELLS_sky130hd = sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
+CELLS_sky130hd = sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 CELLS_ihp-sg13g2 = sg13g2_a21oi_2 sg13g2_xor2_1 sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1
 CELLS_asap7 =
 CELLS ?= $(CELLS_$(KIT))

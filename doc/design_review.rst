@@ -44,7 +44,7 @@ First review
      - Yosys cannot map any design onto the studied cells alone.
      - high
      - Each library adds the kit's inverter, buffer, NAND2 and NOR2.
-     - Not built. The mapping test (``ovmargin:paths:mapping``) carries it. The sky130 views hold inv_1 and nand2_1 so far.
+     - The sky130 and sg13g2 views hold the kit's inverter, buffer, NAND2 and NOR2. The mapping test (``ovmargin:paths:mapping``) is not built.
    * - R7
      - A 50% output crossing counted as propagation, so a glitch 10 mV above the table limit died in a chain.
      - high
@@ -64,7 +64,7 @@ First review
      - The a2bb2o_1 CI sample needed about 60 CPU minutes.
      - high
      - A two-input sample, one deck per arc with the grid in its control loop, and a budget test on two cores.
-     - ``make sample`` runs under ``ovmargin.budget`` on cores 0 and 1 and fails past 900 s. It covers timing only, because the noise tables are not built.
+     - ``make sample`` rebuilds sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 and sg13g2_inv_1 at tt_025C_1v20 under ``ovmargin.budget`` on cores 0 and 1, and fails past 900 s. It covers timing only, because the noise tables are not built.
    * - R11
      - Only the width axis of the noise tables was refined, and a point between two loads was 20.5 mV off.
      - high
