@@ -25,8 +25,8 @@ Set up and build the 0.4 V timing view of the sky130 cells, then run the tests a
 | `make KIT=sky130hd CORNER=tt_025C_0v40 views` | FO4 ratio, per-cell views under `build/KIT/CORNER/cells/`, merged view `build/KIT/CORNER/KIT_ovmargin_CORNER.lib` |
 | `make KIT=... CORNER=... lib` | copies the merged view and the per-cell files into `lib/KIT/CORNER/` |
 | `make test` | pytest |
-| `make sample` | rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40) on two cores against its time budget |
-| `make check` | the sample, then `signoff run signoff/sky130hd.toml` |
+| `make sample` | rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40, sg13g2_inv_1 at tt_025C_1v20) on two cores against its time budget |
+| `make check` | the sample, then `signoff run` on `signoff/sky130hd.toml` and `signoff/ihp-sg13g2.toml` |
 | `make ci` | `test` and `check`, then prints `signoff/pending` |
 
-A cell whose run or measurement fails is left out of the merged view, and the merge step prints it with its reason. The method and the measured results are in `doc/`.
+A cell whose run or measurement fails is left out of the merged view, and the merge step prints it with its reason. The committed views are in `lib/`, the method and the measured results in `doc/`, and what is not built or not met yet in `signoff/pending`.
