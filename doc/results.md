@@ -1,32 +1,40 @@
 # Results
 
-The figures below come from one build of both corners on 8 cores (`make KIT=sky130hd CORNER=tt_025C_1v80 views lib`, then the same for tt_025C_0v40) and from `signoff run signoff/sky130hd.toml` on the committed views, which ended SIGNOFF OPEN with every failed item on the pending list.
+The views in `lib/` were built on 8 cores with `make KIT=... CORNER=... views lib`, and judged by `signoff run signoff/sky130hd.toml` and `signoff run signoff/ihp-sg13g2.toml` on the committed files. Both runs ended SIGNOFF OPEN, with every failed item on the pending list.
 
 ## Sign-off
 
-| check | tt_025C_1v80 | tt_025C_0v40 |
-| --- | --- | --- |
-| liberty (OpenSTA and Yosys read, pins, senses, conditions) | pass for the three cells | pass for the three cells |
-| logic | 3 of 3 cells | 3 of 3 cells |
-| arcs, delay and slew items | 152 of 152, worst 2.1% | 152 of 152, worst 3.5% |
-| arcs, median error | 0.37% | 0.22% |
-| reference, kit median error (plain netlist, bound 25%) | 13.2% over 6580 entries | not applicable, the kit ships no 0.4 V table |
-| rebuilt (nand2_1 cell file at 0.4 V) | | pass |
+| kit | corner | cells in the view | arcs items | worst arc error | kit median error |
+| --- | --- | --- | --- | --- | --- |
+| sky130hd | tt_025C_1v80 | a2bb2o_1, mux2i_2, fa_1, inv_1, buf_1, nand2_1, nor2_1 | 440 delay and slew, all pass | 3.9% (mux2i_2 A0 to Y rise slew, A1 and S low, on a grid point) | 17.2% over 19996 entries, bound 25% |
+| sky130hd | tt_025C_0v50 | a2bb2o_1, mux2i_2, inv_1, buf_1, nand2_1, nor2_1 | 248, all pass | 3.2% (buf_1 fall slew, between points) | the kit has no table |
+| sky130hd | tt_025C_0v40 | a2bb2o_1, mux2i_2, inv_1, buf_1, nand2_1, nor2_1 | 248, all pass | 3.5% (a2bb2o_1 B2 fall slew, between points) | the kit has no table |
+| sky130hd | tt_025C_0v30 | a2bb2o_1, buf_1 | 136, all pass | 3.1% (a2bb2o_1 A1_N fall slew, on a grid point) | the kit has no table |
+| ihp-sg13g2 | tt_025C_1v20 | a21oi_2, xor2_1, inv_1, buf_1, nand2_1, nor2_1 | 144, all pass | 3.9% (nor2_1 A rise delay, between points) | 4.5% over 14428 entries, bound 25% |
+| ihp-sg13g2 | tt_025C_0v40 | a21oi_2, xor2_1, inv_1, buf_1, nand2_1, nor2_1 | 144, all pass | 4.1% (a21oi_2 A1 rise slew, between points) | the kit has no table |
 
-The arc errors compare each table value with `signoff`'s own ngspice run at the same point, on a grid point and between grid points. Where a default group covers several side states, the comparison is with the slowest state. The worst item at 0.4 V is the fall slew of a2bb2o_1 from B2 (A1_N, A2_N and B1 high) between grid points. Of the three cells, a2bb2o_1 lies furthest from the kit's tables, with a median of 16.7%.
+An arc error compares a table value with `signoff`'s own ngspice run at the same point, on a grid point and between grid points, against the nearer end of the range that `signoff` gives where several side states apply. The median arc error is 0.2% to 0.4% at every corner. Logic, liberty (OpenSTA and Yosys read the views, pins, senses and conditions agree), the rebuilt cell files of the CI sample and the planted fault `merge_drops_when` pass.
 
-## Grids
+Against the kits' own tables, the sky130 cell furthest off is fa_1 (20.4% median) and the sg13g2 cell furthest off is inv_1 (6.1%). We did not look into why the sky130 tables differ more.
 
-Rows are slew points by load points after refinement, starting from the kit's 7 by 7 grid.
+## Misses
 
-| cell | pin | tt_025C_1v80 | tt_025C_0v40 |
+| kit | corner | cell | what was measured |
 | --- | --- | --- | --- |
-| inv_1 | A | 14 x 16 | 21 x 22 |
-| nand2_1 | A | 12 x 17 | 18 x 20 |
-| nand2_1 | B | 13 x 13 | 17 x 18 |
-| a2bb2o_1 | A1_N | 8 x 10 | 7 x 7 |
-| a2bb2o_1 | A2_N | 8 x 7 | 7 x 7 |
-| a2bb2o_1 | B1 | 9 x 7 | 11 x 9 |
-| a2bb2o_1 | B2 | 9 x 7 | 11 x 10 |
+| sky130hd | tt_025C_0v30 | mux2i_2 | 169 points of A0 (A1 and S low) did not settle within 2% of VDD of the rail in three windows |
+| sky130hd | tt_025C_0v30 | inv_1 | a midpoint of A stayed 9866.5% off its direct value after five refinements |
 
-The FO4 delay of inv_1 is 58.6 ps at 1.8 V and 8.80 us at 0.4 V, so the 0.4 V slew index is the kit's scaled by 1.50e5. The build ran 23, 37 and 84 decks for the three cells at 1.8 V and 46, 66 and 96 at 0.4 V. Of these, 5 and 34 decks at 1.8 V and all 46 of inv_1 at 0.4 V came from the cache of an interrupted run of the same decks.
+These cells are left out of their views and stand in `signoff/pending`, with the cells and corners that were not run.
+
+## Cost
+
+| kit | corner | FO4 delay of the kit's inverter | slew scale | decks for the cells, in the order of the table above |
+| --- | --- | --- | --- | --- |
+| sky130hd | tt_025C_1v80 | 58.6 ps | 1 | 84, 84, 140, 23, 8, 37, 39 |
+| sky130hd | tt_025C_0v50 | 753 ns | 1.29e4 | 72, 128, 42, 11, 50, 63 |
+| sky130hd | tt_025C_0v40 | 8.80 us | 1.50e5 | 96, 138, 46, 13, 66, 75 |
+| sky130hd | tt_025C_0v30 | 130 us | 2.23e6 | 327, 22 |
+| ihp-sg13g2 | tt_025C_1v20 | 46.6 ps | 1 | 137, 52, 26, 11, 50, 40 |
+| ihp-sg13g2 | tt_025C_0v40 | 8.72 ns | 187 | 135, 64, 37, 12, 49, 47 |
+
+Refinement grows the kit's 7 by 7 grids to between 7 by 7 (a2bb2o_1 A1_N at 0.4 V) and 23 by 15 (sg13g2_a21oi_2 B1 at 1.2 V). The counts include decks taken from the cache of interrupted runs of the same decks.
