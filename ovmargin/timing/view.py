@@ -60,6 +60,10 @@ def table(kind, slews, loads, values):
     return group
 
 
+def scaled(tables, time_unit):
+    return {kind: tables[kind] / time_unit for kind in TABLE_ORDER}
+
+
 def timing_group(pin, sense, when, tables, slews, loads):
     group = Group("timing")
     group.append(Attr("related_pin", Value(pin, quoted=True)))
@@ -106,17 +110,14 @@ def cell_group(kit_cell, result, time_unit, cap_unit):
                 slews = [slew / time_unit for slew in arc.slews]
                 loads = [load / cap_unit for load in arc.loads]
                 templates.add((len(slews), len(loads)))
-
-                def scaled(tables):
-                    return {kind: tables[kind] / time_unit for kind in TABLE_ORDER}
                 if len(arc.states) > 1:
                     for index, state in enumerate(arc.states):
                         pin.append(timing_group(arc.pin, state.sense, state.when,
-                                                scaled(arc.tables[index]), slews, loads))
+                                                scaled(arc.tables[index], time_unit), slews, loads))
                 default = {kind: arc.default(kind) for kind in TABLE_ORDER}
                 senses = {state.sense for state in arc.states}
                 sense = senses.pop() if len(senses) == 1 else "non_unate"
-                pin.append(timing_group(arc.pin, sense, None, scaled(default), slews, loads))
+                pin.append(timing_group(arc.pin, sense, None, scaled(default, time_unit), slews, loads))
         cell.append(pin)
     return cell, templates
 
