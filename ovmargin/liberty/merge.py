@@ -30,7 +30,7 @@ class _Default(NamedTuple):
 
 # Library defaults that a cell or pin attribute can stand in for, in order of precedence. The
 # pin directions follow OpenSTA: limits and max_transition on outputs, fanout_load on inputs.
-_STANDS_FOR = (
+STANDS_FOR = (
     _Default("default_cell_leakage_power", "cell_leakage_power"),
     _Default("default_leakage_power_density", "cell_leakage_power", scale="area"),
     _Default("default_threshold_voltage_group", "threshold_voltage_group"),
@@ -43,7 +43,7 @@ _STANDS_FOR = (
     _Default("default_max_fanout", "max_fanout", ("output", "inout")),
     _Default("default_max_transition", "max_transition", ("output", "inout")),
 )
-_STANDING = {default.name for default in _STANDS_FOR}
+_STANDING = {default.name for default in STANDS_FOR}
 
 
 def _comparable_value(value) -> tuple:
@@ -102,7 +102,7 @@ def _defaults(library: Group) -> dict:
 def _inherited(defaults: dict, cell: Group, attribute: str, direction: str | None) -> tuple | None:
     """The default and its value that `attribute` takes from a header's `defaults` where a cell
     (direction None) or a pin of `cell` leaves it out."""
-    for default in _STANDS_FOR:
+    for default in STANDS_FOR:
         if default.attribute != attribute or not _applies(default, direction) or default.name not in defaults:
             continue
         value = defaults[default.name]
@@ -121,7 +121,7 @@ def _as_merged(cell: Group, defaults: dict, merged_defaults: dict, source: str, 
     is shared with `cell`."""
     def settle(group, direction):
         written = []
-        for attribute in dict.fromkeys(default.attribute for default in _STANDS_FOR if _applies(default, direction)):
+        for attribute in dict.fromkeys(default.attribute for default in STANDS_FOR if _applies(default, direction)):
             if group.attr(attribute) is not None:
                 continue
             own = _inherited(defaults, cell, attribute, direction)
@@ -220,7 +220,7 @@ def merge(libraries: list[Group], cell_order: list[str] | None = None) -> Group:
                 raise LibertyError(f"{source} sets {key[1]}, which {first_source} lacks")
 
         # An inherited attribute that an input leaves out would change its cells. Defaults in
-        # _STANDS_FOR are checked on the cells that rely on them instead.
+        # STANDS_FOR are checked on the cells that rely on them instead.
         if index:
             for key in defined:
                 if _must_agree(key) and key not in seen:

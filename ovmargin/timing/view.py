@@ -1,9 +1,15 @@
-from ..liberty import Attr, Comment, Complex, Group, Value, header_only
+import ast
+import math
+
+from ..liberty import Attr, Comment, Complex, Group, LibertyError, Value, header_only
 
 KEEP_CELL = ["area", "cell_footprint", "dont_touch", "dont_use"]
 KEEP_PIN = ["direction", "function", "three_state", "clock", "related_power_pin",
             "related_ground_pin", "power_down_function"]
 DROP_HEADER = ["lu_table_template", "power_lut_template", "normalized_driver_waveform"]
+DROP_HEADER_ATTRIBUTES = ["comment"]  # the kit's remark on its own file
+LEVEL_GROUPS = ["input_voltage", "output_voltage"]
+SUPPLY_NAMES = {"VDD", "VSS", "VCC"}  # Liberty's own names in level expressions
 TABLE_ORDER = ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
 
 
@@ -15,14 +21,21 @@ def listing(values):
     return Value(", ".join(fmt(value) for value in values), quoted=True)
 
 
-def corner_header(kit_library, name, corner, max_slew, generator):
-    """The kit's header, renamed and set to the corner's supply and temperature."""
+def corner_header(kit_library, name, corner, max_slew, generator, defaults=None):
+    """The kit's header without its comments, renamed and set to the corner's supply and
+    temperature. defaults: {name: Value} of the cell's own library where they differ from the
+    kit header's."""
     header = header_only(kit_library)
     header.names = [Value(name, quoted=True)]
     header.before = [Comment(f"/* {generator} */")]
+    header.after = []
     header.children = [child for child in header.children
-                       if not (type(child) is Group and child.kind in DROP_HEADER)]
+                       if not (type(child) is Group and child.kind in DROP_HEADER)
+                       and not (type(child) is Attr and child.name in DROP_HEADER_ATTRIBUTES)]
+    strip_comments(header)
 
+    nominal = kit_library.attr("nom_voltage")
+    supplies = SUPPLY_NAMES | {child.values[0].text for child in header.complexes("voltage_map")}
     for child in header.children:
         if type(child) is Group and child.kind == "operating_conditions":
             child.names = [Value(corner.name, quoted=True)]
@@ -30,11 +43,67 @@ def corner_header(kit_library, name, corner, max_slew, generator):
             child.set_attr("temperature", fmt(corner.temp))
         if type(child) is Complex and child.name == "voltage_map" and float(child.values[1].text) != 0:
             child.values[1] = Value(fmt(corner.vdd))
+        if type(child) is Group and child.kind in LEVEL_GROUPS:
+            for level in child.children:
+                if type(level) is Attr:
+                    path = f"{child.kind}[{child.name}]/{level.name}"
+                    level.value = corner_level(level.value, nominal, corner.vdd, supplies, path)
+    for default, value in (defaults or {}).items():
+        header.set_attr(default, value.text, value.quoted)
     header.set_attr("default_operating_conditions", corner.name, quoted=True)
     header.set_attr("nom_voltage", fmt(corner.vdd))
     header.set_attr("nom_temperature", fmt(corner.temp))
     header.set_attr("default_max_transition", fmt(max_slew))
     return header
+
+
+def strip_comments(group):
+    group.children = [child for child in group.children if type(child) is not Comment]
+    for child in group.children:
+        if type(child) is Group:
+            strip_comments(child)
+
+
+def corner_level(value, nominal, vdd, supplies, path):
+    """A level of an input_voltage or output_voltage group at supply `vdd`. A level at the kit's
+    nominal supply becomes vdd and one between the rails scales with it; one beyond a rail keeps
+    its distance from that rail. An expression in the supply names is left as it is."""
+    try:
+        level = float(value.text)
+    except ValueError:
+        level = None
+    if level is None or not math.isfinite(level):
+        if not is_supply_expression(value.text, supplies):
+            raise LibertyError(f"{path}: {value.text!r} is neither a number nor an expression "
+                               f"in {', '.join(sorted(supplies))}")
+        return value
+    if nominal is None or nominal.number() <= 0:
+        raise LibertyError(f"{path}: the kit header has no positive nom_voltage to scale {value.text} from")
+    nominal = nominal.number()
+    if level < 0:
+        return value
+    if level > nominal:
+        return Value(fmt(vdd + level - nominal), value.quoted)
+    return Value(fmt(level * vdd / nominal), value.quoted)
+
+
+def is_supply_expression(text, supplies):
+    """Arithmetic of numbers and supply names that names at least one supply."""
+    try:
+        tree = ast.parse(text.strip(), mode="eval")
+    except SyntaxError:
+        return False
+    named = False
+    for node in ast.walk(tree):
+        if type(node) is ast.Name:
+            if node.id not in supplies:
+                return False
+            named = True
+        elif not isinstance(node, (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Load, ast.Add, ast.Sub,
+                                   ast.Mult, ast.Div, ast.UAdd, ast.USub)):
+            if not (type(node) is ast.Constant and type(node.value) in (int, float)):
+                return False
+    return named
 
 
 def template(rows, columns):
@@ -142,11 +211,21 @@ def cell_group(kit_cell, result, time_unit, cap_unit, output_capacitance=None):
 
 def cell_library(header, kit_cell, result, time_unit, cap_unit, output_capacitance=None):
     """A library of one cell, with the table templates it uses."""
-    library = header.copy()
     cell, templates = cell_group(kit_cell, result, time_unit, cap_unit, output_capacitance)
+    return assemble(header, [template(rows, columns) for rows, columns in templates], cell)
+
+
+def assemble(header, templates, cell):
+    """The header with the table templates ahead of its library_features, largest first, and the
+    cell last."""
+    library = header.copy()
     position = next((number for number, child in enumerate(library.children)
                      if type(child) is Complex and child.name == "library_features"), len(library.children))
-    for rows, columns in sorted(templates):
-        library.children.insert(position, template(rows, columns))
+    for group in sorted(templates, key=template_size):
+        library.children.insert(position, group.copy())
     library.append(cell)
     return library
+
+
+def template_size(group):
+    return tuple(len(group.complexes(index)[0].values[0].floats()) for index in ("index_1", "index_2"))

@@ -4,6 +4,8 @@ The views in `lib/` were built on 8 cores with `make KIT=... CORNER=... views li
 
 The ASAP7 views were built on two cores per corner with `taskset -c 2,3 make KIT=asap7 CORNER=... views lib` (tt_025C_0v70 on cores 4 and 5), and judged by `signoff run signoff/asap7.toml` on the committed files. Once `signoff/pending` listed BUFx2 at tt_025C_0v70 and tt_025C_0v50, whose build did not finish (see Misses), that run ended SIGNOFF OPEN.
 
+The headers of the 52 files in `lib/` were then rewritten without simulation by `taskset -c 7 .venv/bin/python tools/reheader.py`, which gives each cell file the header that `ovmargin cell` writes now (no kit comments, ASAP7 input and output levels at the corner's supply, SIMPLE's `default_max_transition` for NAND2xp33 and NOR2xp33) and merges each view again from its cell files. A rebuild from an empty cache of sky130_fd_sc_hd__nand2_1, INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt_025C_0v40 on one core gave files equal byte for byte to the rewritten ones. The sign-off runs below were made before the rewrite. After it, `signoff run ... --only liberty` failed only pending items for each of the three kits.
+
 ## Sign-off
 
 | kit | corner | cells in the view | arcs items | worst arc error | kit median error |
