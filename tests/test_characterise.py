@@ -362,3 +362,100 @@ def test_delay_that_crosses_zero_stays_signed_in_the_tables():
     assert arc.tables[0]["cell_rise"][2][0] == pytest.approx(1.5 * (5e-11 - 1e-10 + 2e-12), rel=1e-6)
     assert arc.tables[0]["cell_fall"][2][0] == pytest.approx(5e-11 - 1e-10 + 2e-12, rel=1e-6)
     assert (arc.tables[0]["cell_fall"] < 0).sum() == 2
+
+
+# FINER STEP FOR SHORT DELAYS
+
+def point(cell_rise, cell_fall=1.0, rise_transition=1.0, fall_transition=1.0):
+    return char.measure.PointResult(cell_rise, cell_fall, rise_transition, fall_transition, 0, 0)
+
+
+@pytest.mark.parametrize("shortest, divisor", [
+    (1e-8, 1), (0.99e-8, 4),            # the step, 10 ns, against the shortest value
+    (0.25e-8, 4), (0.249e-8, 16),
+    (1e-8 / 64, 64), (1e-8 / 65, 64),   # no finer than the last divisor
+])
+def test_step_divisor_limits(shortest, divisor):
+    assert char.step_divisor(1e-8, point(shortest)) == divisor
+
+
+@pytest.mark.parametrize("values", [(2e-9, 5e-9, 9e-9, 9e-9), (5e-9, 2e-9, 9e-9, 9e-9),
+                                    (9e-9, 9e-9, 2e-9, 5e-9), (9e-9, 9e-9, 5e-9, 2e-9),
+                                    (-2e-9, 5e-9, 9e-9, 9e-9), (5e-9, -2e-9, 9e-9, 9e-9)])
+def test_step_divisor_takes_the_shortest_value_by_size_in_any_place(values):
+    assert char.step_divisor(1e-8, point(*values)) == 16
+
+
+def test_step_divisor_floor_keeps_delays_near_zero_at_the_picosecond_bound():
+    assert char.step_divisor(char.STEP_FLOOR, point(0.0)) == 1
+    assert char.step_divisor(1.01 * char.STEP_FLOOR, point(0.0)) == 4
+    assert char.step_divisor(1.01 * char.STEP_FLOOR, point(1e-13)) == 4
+
+
+class StepErrorRunner(FakeRunner):
+    """Every value of a point late by `share` of the time step it was first run at, as a coarse
+    step moves a short delay, and exact at any finer step; records the steps of each point."""
+
+    def __init__(self, delay, share):
+        super().__init__(delay)
+        self.share = share
+        self.steps = {}
+
+    def point_delay(self, slew, load, step):
+        steps = self.steps.setdefault(char.key(slew, load), [])
+        steps.append(step)
+        return self.delay(slew, load) + (self.share * step if step == steps[0] else 0.0)
+
+
+SLOW_FO4 = {"delay": 5e-6, "input_capacitance": 2e-15}
+
+
+def steps_at(runner, slew, load):
+    """Steps of the point that the fake read back from the deck's rounded ramp."""
+    found = [steps for (near_slew, near_load), steps in runner.steps.items()
+             if near_slew == pytest.approx(slew, rel=1e-5, abs=0) and near_load == pytest.approx(load, rel=1e-5, abs=0)]
+    assert len(found) == 1
+    return found[0]
+
+
+def run_slow(runner):
+    kit = kits.load("sky130hd")
+    result = char.characterise(runner, kit, kits.parse_corner("tt_025C_0v30"), "netlist.sp",
+                               "sky130_fd_sc_hd__inv_1", ["A"], "Y", "(!A)",
+                               {"A": ([1e-6, 1e-5, 1e-4], [1e-15, 1e-14, 1e-13])}, THRESHOLDS, SLOW_FO4)
+    return result.pins[0]
+
+
+def test_point_whose_delay_is_shorter_than_its_step_is_run_again_finer():
+    runner = StepErrorRunner(lambda slew, load: 1e-9 + 2e3 * load, 0.1)
+    arc = run_slow(runner)
+    first = char.key(1e-6, 1e-15)
+    coarse = char.Window(SLOW_FO4, THRESHOLDS).step(*first)
+
+    # a tenth of the step late at first, so a sixteenth of the step brings it within the delay
+    assert steps_at(runner, *first)[:2] == [pytest.approx(coarse, rel=1e-5), pytest.approx(coarse / 16, rel=1e-5)]
+    assert arc.tables[0]["cell_fall"][0][0] == pytest.approx(1e-9 + 2e-12, rel=1e-6)
+    assert arc.tables[0]["rise_transition"][2][2] == pytest.approx(3 * (1e-9 + 2e-10), rel=1e-6)
+
+
+def test_point_whose_delay_is_longer_than_its_step_runs_once():
+    runner = StepErrorRunner(lambda slew, load: 1e-5 + 2e3 * load, 0.001)
+    arc = run_slow(runner)
+    assert all(len(steps) == 1 for steps in runner.steps.values())
+    first = char.key(1e-6, 1e-15)
+    coarse = char.Window(SLOW_FO4, THRESHOLDS).step(*first)
+    assert arc.tables[0]["cell_fall"][0][0] == pytest.approx(1e-5 + 2e-12 + 0.001 * coarse, rel=1e-6)
+
+
+class ShortRerunFails(StepErrorRunner):
+    def answer(self, deck):
+        text = super().answer(deck)
+        if any(len(steps) > 1 for steps in self.steps.values()):
+            return "\n".join(line for line in text.splitlines() if not line.startswith("POINT"))
+        return text
+
+
+def test_finer_run_that_fails_to_measure_fails():
+    with pytest.raises(char.CharacteriseError, match=r"A when 1: at a time step divided by 16, the point at "
+                                                     r"slew \S+ s, load \S+ F failed to measure$"):
+        run_slow(ShortRerunFails(lambda slew, load: 1e-9 + 2e3 * load, 0.1))

@@ -16,6 +16,8 @@ WINDOW_TRIES = 3         # each retry widens the window four times
 WINDOW_DELAYS = 20       # window in unit delays, t_u = FO4 delay / 5
 CHUNK = 40               # points a deck, so that decks of one state share the pool
 FINE_STEP = 4            # a probe that misses is run again with its time step divided by this
+STEP_FLOOR = ABS_TOL / REL_TOL   # under this delay the bound is the absolute floor
+STEP_DIVISORS = (4, 16, 64)      # finer steps for a point whose delay or slew is shorter than its step
 
 
 class CharacteriseError(Exception):
@@ -74,6 +76,20 @@ def key(slew, load):
     return (float(f"{slew:.6e}"), float(f"{load:.6e}"))
 
 
+def step_divisor(step, result):
+    """1 while the point's shortest delay or slew, taken no shorter than STEP_FLOOR, is at least
+    its largest time step, else the least of STEP_DIVISORS that brings the step within it, and at
+    most the last.
+
+    At 0.3 V a slow ramp into a light load gives delays far shorter than the unit delay that
+    sets the step, and a step of several times the delay moves it by several percent."""
+    shortest = max(min(abs(result.cell_rise), abs(result.cell_fall),
+                       abs(result.rise_transition), abs(result.fall_transition)), STEP_FLOOR)
+    if step <= shortest:
+        return 1
+    return next((divisor for divisor in STEP_DIVISORS if step / divisor <= shortest), STEP_DIVISORS[-1])
+
+
 class ArcSolver:
     """Grid points and midpoint probes of every side state of every pin of one cell."""
 
@@ -91,6 +107,7 @@ class ArcSolver:
         self.results = {}            # (pin, state index) -> {key: PointResult}
         self.widths = {}             # (pin, state index) -> {key: window widening it settled in}
         self.fine = {}               # (pin, state index) -> {key: PointResult at a quarter of the step}
+        self.divisors = {}           # (pin, state index) -> {key: step divisor of its result}
         self.planned = 0
         self.finished = 0
         self.lock = threading.Lock()
@@ -101,17 +118,17 @@ class ArcSolver:
             print(f"{self.cell} {self.output} at {self.corner.name}: {self.finished} of {self.planned} decks done",
                   file=sys.stderr, flush=True)
 
-    def run_points(self, groups, divisor=1):
-        """groups: {(arc, state index): [(point, widen)]}; returns {(arc, state index): [(point, result)]}
-        with result a PointResult, None or "unsettled". A run that fails or a DC level that cannot
-        carry the measures raises."""
+    def run_points(self, groups):
+        """groups: {(arc, state index): [(point, widen, step divisor)]}; returns
+        {(arc, state index): [(point, result)]} with result a PointResult, None or "unsettled".
+        A run that fails or a DC level that cannot carry the measures raises."""
         decks, order = [], []
         for (arc, index), points in groups.items():
             for start in range(0, len(points), CHUNK):
                 chunk = points[start:start + CHUNK]
                 entries = [(f"p{number}", slew, load, self.window(slew, load, widen),
                             self.window.step(slew, load, widen) / divisor)
-                           for number, ((slew, load), widen) in enumerate(chunk)]
+                           for number, ((slew, load), widen, divisor) in enumerate(chunk)]
                 decks.append(measure.arc_deck(self.kit, self.corner, self.netlist, self.cell, arc,
                                               self.inputs, self.output, entries, self.thresholds,
                                               self.open_outputs))
@@ -134,7 +151,7 @@ class ArcSolver:
             if fault:
                 raise CharacteriseError(f"{where}: {fault}")
             points = measure.read_points(output)
-            for number, (point, _) in enumerate(chunk):
+            for number, (point, _, _) in enumerate(chunk):
                 result = measure.read_point(points.get(f"p{number}"), self.corner.vdd, self.thresholds,
                                             positive, levels)
                 found.setdefault((arc, index), []).append((point, result))
@@ -143,6 +160,7 @@ class ArcSolver:
     def solve(self, requests):
         """requests: {(arc, state index): [(slew, load)]}; fills self.results or raises."""
         pending = {request: [key(*point) for point in points] for request, points in requests.items()}
+        solved = []
         for attempt in range(WINDOW_TRIES):
             widen = 4 ** attempt
             groups = {}
@@ -150,21 +168,43 @@ class ArcSolver:
                 known = self.results.setdefault((arc.pin, index), {})
                 todo = sorted({point for point in points if point not in known})
                 if todo:
-                    groups[(arc, index)] = [(point, widen) for point in todo]
+                    groups[(arc, index)] = [(point, widen, 1) for point in todo]
             failed = {}
             for (arc, index), found in self.run_points(groups).items():
                 for point, result in found:
                     if isinstance(result, measure.PointResult):
                         self.results[(arc.pin, index)][point] = result
                         self.widths.setdefault((arc.pin, index), {})[point] = widen
+                        self.divisors.setdefault((arc.pin, index), {})[point] = 1
+                        solved.append((arc, index, point))
                     else:
                         failed.setdefault((arc, index), []).append((point, result))
             pending = {request: [point for point, _ in points] for request, points in failed.items()}
             if not pending:
+                self.solve_short(solved)
                 return
         (arc, index), points = next(iter(failed.items()))
         raise CharacteriseError(f"{self.cell} {arc.pin} when {arc.when or '1'}: after {WINDOW_TRIES} windows, "
                                 f"{failure_counts(points)}")
+
+    def solve_short(self, solved):
+        """Points whose delay or slew came out shorter than their time step, again at a finer step."""
+        groups = {}
+        for arc, index, point in solved:
+            widen = self.widths[(arc.pin, index)][point]
+            divisor = step_divisor(self.window.step(*point, widen), self.results[(arc.pin, index)][point])
+            if divisor > 1:
+                groups.setdefault((arc, index), []).append((point, widen, divisor))
+        for (arc, index), found in self.run_points(groups).items():
+            divisors = {point: divisor for point, _, divisor in groups[(arc, index)]}
+            for (slew, load), result in found:
+                if not isinstance(result, measure.PointResult):
+                    reason = "did not settle" if result == "unsettled" else "failed to measure"
+                    raise CharacteriseError(f"{self.cell} {arc.pin} when {arc.when or '1'}: at a time step "
+                                            f"divided by {divisors[(slew, load)]}, the point at slew "
+                                            f"{slew:.4g} s, load {load:.4g} F {reason}")
+                self.results[(arc.pin, index)][(slew, load)] = result
+                self.divisors[(arc.pin, index)][(slew, load)] = divisors[(slew, load)]
 
     def solve_fine(self, requests):
         """Points solved already, again at a quarter of their time step in the window they settled in."""
@@ -173,8 +213,9 @@ class ArcSolver:
             known = self.fine.setdefault((arc.pin, index), {})
             todo = sorted({key(*point) for point in points} - set(known))
             if todo:
-                groups[(arc, index)] = [(point, self.widths[(arc.pin, index)][point]) for point in todo]
-        for (arc, index), found in self.run_points(groups, FINE_STEP).items():
+                groups[(arc, index)] = [(point, self.widths[(arc.pin, index)][point],
+                                         FINE_STEP * self.divisors[(arc.pin, index)][point]) for point in todo]
+        for (arc, index), found in self.run_points(groups).items():
             for (slew, load), result in found:
                 if not isinstance(result, measure.PointResult):
                     reason = "did not settle" if result == "unsettled" else "failed to measure"

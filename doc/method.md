@@ -2,7 +2,7 @@
 
 We characterise each cell on the kit's own SPICE netlist with the kit's models (sky130: `libs.tech/combined`, section tt), which is the netlist and model set that `signoff` simulates. Kit facts live in `ovmargin/kits.toml`.
 
-ASAP7 cells are characterised on the kit's extracted netlist `asap7sc7p5t_28_R.sp`, with its M devices renamed to N so that the models bind to `bsimcmg.osdi`, and with W dropped because BSIM-CMG sizes a device by its fin count. The OSDI model ignores the model card's `version`, `coremod`, `capmod` and `nseg` parameters with a warning in every deck. The operating point of BUFx2_ASAP7_75t_R with its input low defeats both gmin stepping and source stepping. ngspice then falls back to a transient operating point, which at its default 100 ns step ends in "Timestep too small" for some loads (25 of the 40 points of one arc deck at 0.7 V). The ASAP7 start-up file therefore sets `optran 1 1 1 10p 10n 0`, a 10 ps step over 10 ns. In the builds of tt_025C_0v70, tt_025C_0v50 and tt_025C_0v40, only BUFx2 at 0.7 V reached this fallback, and it found the operating point at all 160 points of the four decks that ended.
+ASAP7 cells are characterised on the kit's extracted netlist `asap7sc7p5t_28_R.sp`, with its M devices renamed to N so that the models bind to `bsimcmg.osdi`, and with W dropped because BSIM-CMG sizes a device by its fin count. The OSDI model ignores the model card's `version`, `coremod`, `capmod` and `nseg` parameters with a warning in every deck. The operating point of BUFx2_ASAP7_75t_R with its input low defeats both gmin stepping and source stepping. ngspice then falls back to a transient operating point, which at its default 100 ns step ends in "Timestep too small" for some loads (25 of the 40 points of one arc deck at 0.7 V). The ASAP7 start-up file therefore sets `optran 1 1 1 10p 10n 0`, a 10 ps step over 10 ns. In the builds of tt_025C_0v70, tt_025C_0v50 and tt_025C_0v40, only BUFx2 at 0.7 V reached this fallback, and it found the operating point at all 160 points of the four decks that ended. BUFx2's first stage also holds two 1e-5 ohm contact resistors (`r43` and `r44` of `PM_BUFx2_ASAP7_75t_R%4`). With the input low their branch currents are leakage-sized, and their rounding noise of a few pA lies above ngspice's default `abstol` of 1 pA. Newton then runs to its limit at most steps, so one point at 320 ps slew and 92 fF at tt_025C_0v70 took 19.5 iterations a time point and 7.6 s, against 2.2 and 1.2 s for INVx1. With `option abstol=1e-11` in the ASAP7 start-up file it takes 1.7 iterations and 1.3 s. On BUFx2, INVx1 and NAND2xp33 points at 0.7 and 0.4 V, light and heavy loads, the setting moved no delay, slew or pin capacitance by more than 0.024% (one-point decks run with and without it on 2026-12-20, from scripts that are not kept in the repository). We kept the kit's netlist as it is rather than raise those resistors.
 
 ## Arcs
 
@@ -36,6 +36,17 @@ The window of a point is twice the ramp plus 20 unit delays scaled by the load, 
 
 At the code's step the slew is within 0.1% of the finest run. The delays of the same point move by less than 0.1 ps over all five steps.
 
+At 0.3 V that bound is not enough. A slow ramp into a light load there gives delays far shorter than the load-scaled unit delay, so the step can be many times the delay. For sky130_fd_sc_hd__inv_1 at tt_025C_0v30, the cell_fall at 2.394 ms slew and 2.032 fF takes a step of 3.21 us against a delay near 191 ns (`python tools/step_study.py --kit sky130hd --corner tt_025C_0v30 --cell sky130_fd_sc_hd__inv_1 --pin A --slew 2.394e-3 --load 2.032e-15`).
+
+| step | cell_fall |
+| --- | --- |
+| 3.21 us (the code's bound) | 199.13 ns |
+| a quarter | 192.82 ns |
+| a sixteenth | 191.66 ns |
+| a sixty-fourth | 191.34 ns |
+
+A reltol of 1e-5 or 1e-6 moves these figures by less than 0.02 ns, so the step sets the error and not the tolerance. A point whose shortest delay or slew comes out shorter than its step is therefore run again with the step divided by 4, 16 or 64, the least of these that brings the step within that value, and the finer result is kept. Values under 40 ps count as 40 ps, because below that the refinement bound is the 1 ps floor. The probes' quarter-step check then runs at four times the point's own divisor. On the grid points of the views committed before this rule (43 cell files at 1.8, 0.5, 0.4 and 0.3 V of the three kits), the step is longer than neither the shortest delay or slew nor the 40 ps floor (`python tools/short_points.py`). The nearest is a 0.92 ps delay against a 0.73 ps step, for sky130_fd_sc_hd__nand2_1 at tt_025C_1v80. The rule leaves those grid points as they were. A probe between them could still be run again, which only a rebuild shows.
+
 A deck holds at most 40 points, so that the states of one cell share the worker pool. Every deck runs in its own folder with one ngspice thread, and its output is cached by the hash of the deck and its `.spiceinit`.
 
 ## Grid
@@ -45,6 +56,14 @@ Each arc starts from the kit's own index values for that table. The load index k
 Refinement probes every midpoint of each axis along every grid line of the other, and the centre of every grid cell. An interval is split where a probe of any table of any side state differs from bilinear interpolation by more than 2.5% of the direct value and more than 1 ps, which is half of the bound that `signoff` checks between grid points. A probe that misses is run again at a quarter of its time step, in the window it settled in. If a value that missed moves by more than its bound, the arc is left out at once with that probe as the reason, because the grid cannot be refined below the error of the simulation itself. Otherwise the first value stands and refinement goes on. At tt_025C_0v30 the cell_fall of sky130_fd_sc_hd__inv_1 at 2.394 ms slew and 2.032 fF moved from 162.3 ns to 156.0 ns at a quarter of the step, by 3.9% against a bound of 2.5%, and left the cell out (`make KIT=sky130hd CORNER=tt_025C_0v30 views`). The interpolated value at that probe was -151.8 ns. Probing runs up to six times, with up to five refinements between. An arc still off after that, or any point that fails to run, measure or settle, leaves its cell out of the view with the reason in `build/KIT/CORNER/cells/CELL.missing`. The reason for a miss names the probe furthest past its bound, with its slew, load, direct and interpolated values and the bound, in seconds and in percent of the direct value. The reason for points that did not settle counts them apart from those that failed to measure, each with its first point.
 
 Delays are kept signed. A cell whose switching point lies well below the delay threshold, such as inv_1 at 0.3 V, takes its output through the threshold before a slow input gets there, so part of its cell_fall table is negative. Near the line where such a delay crosses zero only the 1 ps floor bounds a probe, which is why a probe that misses is checked against its own run at a finer step.
+
+## View header
+
+The header of a cell file is the kit's header, renamed to `KIT_ovmargin_CORNER` and set to the corner. The supply goes into `nom_voltage`, the operating conditions and every `voltage_map` entry that is not ground, and `default_max_transition` is the kit's value times the FO4 ratio. The kit's comments and its `comment` attribute are left out, so the only comment is the generator line. The kit's `date` and `revision` attributes are kept.
+
+The levels of `input_voltage` and `output_voltage` groups (vil, vih, vimin, vimax, vol, voh, vomin, vomax) follow the supply. A level from ground to the kit's `nom_voltage` is scaled by the corner's supply over `nom_voltage`, so 0 stays 0 and the nominal supply becomes the corner's. A level beyond a rail keeps its distance from that rail (a vimax of `nom_voltage` plus 0.1 V becomes the corner's supply plus 0.1 V). An expression in the supply names, such as `0.7 * VDD`, is kept as it is, because it follows the supply already. Any other text fails with the group and attribute. Of the three kits only the ASAP7 files have these groups, with levels of 0 and 0.7 V.
+
+ASAP7 ships its cells in several files, INVBUF for INVx1 and BUFx2 and SIMPLE for NAND2xp33 and NOR2xp33. `ovmargin extract` keeps the first file's header, merges the cells of the others in, and also keeps on each such cell every default of its own header that differs from the first one's. SIMPLE's `default_max_transition` is 4000 ps against INVBUF's 320 ps, so the files of NAND2xp33 and NOR2xp33 carry 4000 ps times the FO4 ratio and those of INVx1 and BUFx2 320 ps times the ratio. The merged view takes the header of its first cell, and the merge writes the other cells' limit into their output pins.
 
 ## Library proofs in OpenSTA
 
