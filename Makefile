@@ -14,11 +14,13 @@ VIEW = $(BUILD)/$(KIT)_ovmargin_$(CORNER).lib
 LIBDIR = lib/$(KIT)/$(CORNER)
 
 # CI sample; each kit's counts are its simulated decks, then points (derived in doc/ci.md)
-SAMPLE_KITS = sky130hd ihp-sg13g2
+SAMPLE_KITS = sky130hd ihp-sg13g2 asap7
 SAMPLE_COUNTS_sky130hd = 85 3100
 SAMPLE_COUNTS_ihp-sg13g2 = 36 1220
+SAMPLE_COUNTS_asap7 = 18 540
 SAMPLE_STEPS = $(MAKE) KIT=sky130hd CORNER=tt_025C_0v40 CELLS=sky130_fd_sc_hd__nand2_1 views && \
-    $(MAKE) KIT=ihp-sg13g2 CORNER=tt_025C_1v20 CELLS=sg13g2_inv_1 views
+    $(MAKE) KIT=ihp-sg13g2 CORNER=tt_025C_1v20 CELLS=sg13g2_inv_1 views && \
+    $(MAKE) KIT=asap7 CORNER=tt_025C_0v40 CELLS=INVx1_ASAP7_75t_R views
 
 .PHONY: views lib test sample check ci clean roundtrip
 
@@ -49,7 +51,7 @@ test:
 
 # The cache and run folders go too, so that every deck of the sample is simulated and counted.
 sample:
-	rm -rf build/sky130hd/tt_025C_0v40 build/ihp-sg13g2/tt_025C_1v20 \
+	rm -rf build/sky130hd/tt_025C_0v40 build/ihp-sg13g2/tt_025C_1v20 build/asap7/tt_025C_0v40 \
 	    $(foreach kit,$(SAMPLE_KITS),build/$(kit)/cache build/$(kit)/run)
 	$(PYTHON) -m ovmargin.budget $(foreach kit,$(SAMPLE_KITS),--kit build/$(kit) $(SAMPLE_COUNTS_$(kit))) -- \
 	    taskset -c 0,1 sh -c '$(SAMPLE_STEPS)'

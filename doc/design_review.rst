@@ -134,7 +134,7 @@ Review of the second plan
      - The CI budget costed ASAP7 by netlist parse only, but one ASAP7 time step costs 3.8 times a sky130 one, so NOR2xp33 in the sample would take about 12 minutes on two cores.
      - high
      - The sample is counted per kit in decks and simulated points, derived from each kit's measured cost per point. The ASAP7 sample is INVx1 at 0.4 V, timing only.
-     - The counts per kit are in ``make sample`` (``ovmargin.budget``) with the wall time printed beside them. The ASAP7 views exist at three corners and their configuration runs in CI, but the ASAP7 sample is not in ``make sample`` yet (``ovmargin:review:R15``).
+     - The counts per kit are in ``make sample`` (``ovmargin.budget``) with the wall time printed beside them. INVx1_ASAP7_75t_R at tt_025C_0v40 is in the sample (18 decks and 540 points), and its cell file is a ``[[rebuilt]]`` entry of ``signoff/asap7.toml``. BUFx2's slow decks came from ngspice's branch-current tolerance and not from the time step ("Timing characterisation method", its opening paragraphs), and the ASAP7 start-up file sets it higher.
    * - R16
      - ``three_state_disable`` entries get no independent check from signoff, and a deck that places the index value on Z counts the driver's diffusion twice (about +27% at 1 fF on ebufn_4 at 1.8 V).
      - medium

@@ -1,6 +1,6 @@
 # CI
 
-`.ci/run` makes a virtual environment, installs the package with its test extras, checks that ngspice, sta, yosys and signoff are on the path and that `$PDK_ROOT` and `$FLOW_HOME` are set, and runs `make ci`. That target runs pytest, rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 and sg13g2_inv_1 at tt_025C_1v20) from ngspice on cores 0 and 1 within each kit's counts of simulated decks and points, runs `signoff run` on `signoff/sky130hd.toml` and `signoff/ihp-sg13g2.toml`, and prints `signoff/pending`.
+`.ci/run` makes a virtual environment, installs the package with its test extras, checks that ngspice, sta, yosys and signoff are on the path and that `$PDK_ROOT` and `$FLOW_HOME` are set, and runs `make ci`. That target runs pytest, rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40, sg13g2_inv_1 at tt_025C_1v20 and INVx1_ASAP7_75t_R at tt_025C_0v40) from ngspice on cores 0 and 1 within each kit's counts of simulated decks and points, runs `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml`, and prints `signoff/pending`.
 
 | run | cores | pytest | sample | whole `.ci/run` | verdict |
 | --- | --- | --- | --- | --- | --- |
@@ -21,13 +21,15 @@ A deck costs its model load plus its points, so each count comes from its kit's 
 | --- | --- | --- | --- |
 | sky130hd | 6 s | 0.35 s | nand2_1 at tt_025C_0v40 |
 | ihp-sg13g2 | 0.2 s | 0.27 s | sg13g2_inv_1 at tt_025C_1v20 |
+| asap7 | under 3 s | 0.48 s, loads included | INVx1_ASAP7_75t_R at tt_025C_0v40 |
 
 | kit | simulated (decks, points) | counts (decks, points) | margin | ngspice time at the counts |
 | --- | --- | --- | --- | --- |
 | sky130hd | 68, 2538 | 85, 3100 | 25%, 22% | 85 x 6 s + 3100 x 0.35 s = 1595 s |
 | ihp-sg13g2 | 27, 970 | 36, 1220 | 33%, 26% | 36 x 0.2 s + 1220 x 0.27 s = 337 s |
+| asap7 | 14, 432 | 18, 540 | 29%, 25% | 540 x 0.48 s = 259 s |
 
-The decks include the FO4 decks (two on sky130, and one on IHP, whose corner is its nominal one). At the counts the sample may use about 1930 s of ngspice time, 16 minutes on two cores, which is about the sample's row of the CI budget. The counts of a given flow and ngspice are the same on every run, and the margin leaves room for a grid that gains a refinement or a point that needs a wider window. The quarter-step rerun of a probe that misses the refinement bound and the DC level at the end of each deck later raised the sample to 74 decks and 2710 points on sky130 and 31 decks and 1057 points on IHP (rebuilds of both sample cells from empty build folders, byte-identical to the committed files), so the counts were raised to keep the margin. The ASAP7 sample (INVx1_ASAP7_75t_R at tt_025C_0v40) measured 13 decks and 417 points in 76 s on two cores and is not in `make sample` yet.
+The decks include the FO4 decks (two on sky130 and ASAP7, and one on IHP, whose corner is its nominal one). At the counts the sample may use about 2190 s of ngspice time, 18 minutes on two cores, which is about the sample's row of the CI budget. The counts of a given flow and ngspice are the same on every run, and the margin leaves room for a grid that gains a refinement or a point that needs a wider window. The quarter-step rerun of a probe that misses the refinement bound and the DC level at the end of each deck later raised the sample to 74 decks and 2710 points on sky130 and 31 decks and 1057 points on IHP (rebuilds of both sample cells from empty build folders, byte-identical to the committed files), so the counts were raised to keep the margin. The ASAP7 sample (INVx1_ASAP7_75t_R at tt_025C_0v40) joined with the finer step for short delays and the ASAP7 abstol setting. From an empty cache it simulated 14 decks and 432 points, 206 s of ngspice time on one core that other runs shared, and its cell file equalled the committed one byte for byte (`python -m ovmargin.budget --kit build/asap7 999 99999 -- make KIT=asap7 CORNER=tt_025C_0v40 CELLS=INVx1_ASAP7_75t_R views` in a clean clone, 2026-12-20). Its cost per point above is that time over the points, because the deck times of a shared core do not separate the model load from the points. The FO4 decks of four and five windows took 3 to 5 s, which bounds the load.
 
 The run behind these figures was `make sample PYTHON=.venv/bin/python` on 2026-12-20, from an empty cache. It took 854 s of wall time on cores 0 and 1 while other jobs shared the machine (the run of 2026-12-20 in the table above took 702 s for the same decks). The rebuilt sky130_fd_sc_hd__nand2_1.lib and sg13g2_inv_1.lib equal the committed cell files byte for byte.
 
