@@ -195,16 +195,9 @@ class ArcSolver:
             divisor = step_divisor(self.window.step(*point, widen), self.results[(arc.pin, index)][point])
             if divisor > 1:
                 groups.setdefault((arc, index), []).append((point, widen, divisor))
-        for (arc, index), found in self.run_points(groups).items():
-            divisors = {point: divisor for point, _, divisor in groups[(arc, index)]}
-            for (slew, load), result in found:
-                if not isinstance(result, measure.PointResult):
-                    reason = "did not settle" if result == "unsettled" else "failed to measure"
-                    raise CharacteriseError(f"{self.cell} {arc.pin} when {arc.when or '1'}: at a time step "
-                                            f"divided by {divisors[(slew, load)]}, the point at slew "
-                                            f"{slew:.4g} s, load {load:.4g} F {reason}")
-                self.results[(arc.pin, index)][(slew, load)] = result
-                self.divisors[(arc.pin, index)][(slew, load)] = divisors[(slew, load)]
+        for arc, index, point, divisor, result in self.run_again(groups, "at a time step divided by {divisor}"):
+            self.results[(arc.pin, index)][point] = result
+            self.divisors[(arc.pin, index)][point] = divisor
 
     def solve_fine(self, requests):
         """Points solved already, again at a quarter of their time step in the window they settled in."""
@@ -215,14 +208,21 @@ class ArcSolver:
             if todo:
                 groups[(arc, index)] = [(point, self.widths[(arc.pin, index)][point],
                                          FINE_STEP * self.divisors[(arc.pin, index)][point]) for point in todo]
+        for arc, index, point, _, result in self.run_again(groups, "at a quarter of the time step"):
+            self.fine[(arc.pin, index)][point] = result
+
+    def run_again(self, groups, how):
+        """Points solved already, run at another step; yields (arc, state index, point, divisor,
+        PointResult) and raises on a point that does not settle or measure."""
         for (arc, index), found in self.run_points(groups).items():
+            divisors = {point: divisor for point, _, divisor in groups[(arc, index)]}
             for (slew, load), result in found:
                 if not isinstance(result, measure.PointResult):
                     reason = "did not settle" if result == "unsettled" else "failed to measure"
-                    raise CharacteriseError(f"{self.cell} {arc.pin} when {arc.when or '1'}: at a quarter of "
-                                            f"the time step, the point at slew {slew:.4g} s, load {load:.4g} F "
-                                            f"{reason}")
-                self.fine[(arc.pin, index)][(slew, load)] = result
+                    raise CharacteriseError(f"{self.cell} {arc.pin} when {arc.when or '1'}: "
+                                            f"{how.format(divisor=divisors[(slew, load)])}, the point at slew "
+                                            f"{slew:.4g} s, load {load:.4g} F {reason}")
+                yield arc, index, (slew, load), divisors[(slew, load)], result
 
     def table(self, pin, index, slews, loads, name):
         known = self.results[(pin, index)]
