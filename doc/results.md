@@ -1,26 +1,27 @@
 # Results
 
-The views in `lib/` were built on 8 cores with `make KIT=... CORNER=... views lib`, and judged by `signoff run signoff/sky130hd.toml` and `signoff run signoff/ihp-sg13g2.toml` on the committed files. Both runs ended SIGNOFF OPEN, with every failed item on the pending list.
+The views in `lib/` were built with `make KIT=... CORNER=... views lib`, each run pinned to two or three cores with `taskset`, and judged by `signoff run` on the committed files of each configuration (`signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml`). Where a corner gained a cell, the cell files already committed there were copied into the build folder and merged again with the new one. The figures below are from those runs on 2026-12-20. The asap7 run ended SIGNOFF PASS. The sky130 and IHP runs with `--only liberty,logic,arcs,reference` failed only items on the pending list.
 
-The ASAP7 views were built on two cores per corner with `taskset -c 2,3 make KIT=asap7 CORNER=... views lib` (tt_025C_0v70 on cores 4 and 5), and judged by `signoff run signoff/asap7.toml` on the committed files. Once `signoff/pending` listed BUFx2 at tt_025C_0v70 and tt_025C_0v50, whose build did not finish (see Misses), that run ended SIGNOFF OPEN.
-
-The headers of the 52 files in `lib/` were then rewritten without simulation by `taskset -c 7 .venv/bin/python tools/reheader.py`, which gives each cell file the header that `ovmargin cell` writes now (no kit comments, ASAP7 input and output levels at the corner's supply, SIMPLE's `default_max_transition` for NAND2xp33 and NOR2xp33) and merges each view again from its cell files. A rebuild from an empty cache of sky130_fd_sc_hd__nand2_1, INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt_025C_0v40 on one core gave files equal byte for byte to the rewritten ones. The sign-off runs below were made before the rewrite. After it, `signoff run ... --only liberty` failed only pending items for each of the three kits.
+The headers of the 52 files in `lib/` were rewritten without simulation by `taskset -c 7 .venv/bin/python tools/reheader.py`, which gives each cell file the header that `ovmargin cell` writes now (no kit comments, ASAP7 input and output levels at the corner's supply, SIMPLE's `default_max_transition` for NAND2xp33 and NOR2xp33) and merges each view again from its cell files. A rebuild from an empty cache of sky130_fd_sc_hd__nand2_1, INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt_025C_0v40 on one core gave files equal byte for byte to the rewritten ones. The ASAP7 views were then built again at every corner with the start-up file's `abstol` of 10 pA. The cells built at new corners were written by the new header code. sky130_fd_sc_hd__buf_1 at tt_025C_0v30, rebuilt from an empty cache with the finer step for short delays, equals its committed file byte for byte. sky130_fd_sc_hd__a2bb2o_1 at tt_025C_0v30 was not rebuilt, so its tables are from the code before the DC-level settle rule, the quarter-step rerun and the finer step.
 
 ## Sign-off
 
-| kit | corner | cells in the view | arcs items | worst arc error | kit median error |
+| kit | corner | cells in the view | delay and slew items | worst arc error | kit median error |
 | --- | --- | --- | --- | --- | --- |
-| sky130hd | tt_025C_1v80 | a2bb2o_1, mux2i_2, fa_1, inv_1, buf_1, nand2_1, nor2_1 | 440 delay and slew, all pass | 3.9% (mux2i_2 A0 to Y rise slew, A1 and S low, on a grid point) | 17.2% over 19996 entries, bound 25% |
-| sky130hd | tt_025C_0v50 | a2bb2o_1, mux2i_2, inv_1, buf_1, nand2_1, nor2_1 | 248, all pass | 3.2% (buf_1 fall slew, between points) | the kit has no table |
-| sky130hd | tt_025C_0v40 | a2bb2o_1, mux2i_2, inv_1, buf_1, nand2_1, nor2_1 | 248, all pass | 3.5% (a2bb2o_1 B2 fall slew, between points) | the kit has no table |
-| sky130hd | tt_025C_0v30 | a2bb2o_1, buf_1 | 136, all pass | 3.1% (a2bb2o_1 A1_N fall slew, on a grid point) | the kit has no table |
+| sky130hd | tt_025C_1v80 | a2bb2o_1, mux2i_2, fa_1, inv_1, buf_1, nand2_1, nor2_1 | 440, all pass | 3.9% (mux2i_2 A0 to Y rise slew, A1 and S low, on a grid point) | 17.2% over 19996 entries, bound 25% |
+| sky130hd | tt_025C_0v50 | a2bb2o_1, mux2i_2, fa_1, inv_1, buf_1, nand2_1, nor2_1 | 440, all pass | 3.2% (buf_1 fall slew, between points) | the kit has no table |
+| sky130hd | tt_025C_0v40 | a2bb2o_1, mux2i_2, fa_1, inv_1, buf_1, nand2_1, nor2_1 | 440, all pass | 3.5% (a2bb2o_1 B2 fall slew, between points) | the kit has no table |
+SKY0V30
 | ihp-sg13g2 | tt_025C_1v20 | a21oi_2, xor2_1, inv_1, buf_1, nand2_1, nor2_1 | 144, all pass | 3.9% (nor2_1 A rise delay, between points) | 4.5% over 14428 entries, bound 25% |
-| ihp-sg13g2 | tt_025C_0v40 | a21oi_2, xor2_1, inv_1, buf_1, nand2_1, nor2_1 | 144, all pass | 4.1% (a21oi_2 A1 rise slew, between points) | the kit has no table |
-| asap7 | tt_025C_0v70 | NAND2xp33, NOR2xp33, INVx1 | 40, all pass | 2.2% (INVx1 rise slew, between points) | 2.8% over 1764 entries, bound 25% |
-| asap7 | tt_025C_0v50 | NAND2xp33, NOR2xp33, INVx1 | 40, all pass | 2.5% (NAND2xp33 A rise slew, between points) | the kit has no table |
+| ihp-sg13g2 | tt_025C_0v50 | a21oi_2, xor2_1, inv_1, buf_1, nand2_1, nor2_1 | 144, all pass | 3.9% (xor2_1 A to X rise slew, B high, on a grid point) | the kit has no table |
+| ihp-sg13g2 | tt_025C_0v40 | a21oi_2, xor2_1, inv_1, buf_1, nand2_1, nor2_1 | 144, all pass | 4.0% (a21oi_2 A1 rise slew, between points) | the kit has no table |
+| ihp-sg13g2 | tt_025C_0v30 | a21oi_2, xor2_1, inv_1, buf_1, nand2_1, nor2_1 | 144, all pass | 1.9% (nor2_1 B fall slew, between points) | the kit has no table |
+| asap7 | tt_025C_0v70 | NAND2xp33, NOR2xp33, INVx1, BUFx2 | 48, all pass | 2.2% (INVx1 rise slew, between points) | 2.76% over 1960 entries, bound 25% |
+| asap7 | tt_025C_0v50 | NAND2xp33, NOR2xp33, INVx1, BUFx2 | 48, all pass | 2.4% (NAND2xp33 A rise slew, between points) | the kit has no table |
 | asap7 | tt_025C_0v40 | NAND2xp33, NOR2xp33, INVx1, BUFx2 | 48, all pass | 2.3% (INVx1 fall slew, on a grid point) | the kit has no table |
+| asap7 | tt_025C_0v30 | NAND2xp33, NOR2xp33, INVx1, BUFx2 | 48, all pass | 1.0% (BUFx2 fall delay, between points) | the kit has no table |
 
-An arc error compares a table value with `signoff`'s own ngspice run at the same point, on a grid point and between grid points, against the nearer end of the range that `signoff` gives where several side states apply. The median arc error is 0.2% to 0.4% at every sky130 and IHP corner, and 0.4% to 0.6% at the ASAP7 corners. Logic, liberty (OpenSTA and Yosys read the views, pins, senses and conditions agree), the rebuilt cell files of the CI sample and the planted fault `merge_drops_when` pass.
+An arc error compares a table value with `signoff`'s own ngspice run at the same point, on a grid point and between grid points, against the nearer end of the range that `signoff` gives where several side states apply. Over the items that give a single simulated value, the median arc error is 0.19% to 0.39% at the sky130 and IHP corners and 0.30% to 0.55% at the ASAP7 corners. Logic and liberty (OpenSTA and Yosys read the views, pins, senses and conditions agree) pass. The rebuilt cell files of the CI sample and the planted fault `merge_drops_when` are judged in CI (see CI).
 
 Against the kits' own tables, the sky130 cell furthest off is fa_1 (20.4% median) and the sg13g2 cell furthest off is inv_1 (6.1%). The ASAP7 cell furthest off at tt_025C_0v70 is NAND2xp33 (2.82%). We did not look into why the sky130 tables differ more.
 
