@@ -11,7 +11,7 @@ The headers of the 52 files in `lib/` were rewritten without simulation by `task
 | sky130hd | tt_025C_1v80 | a2bb2o_1, mux2i_2, fa_1, inv_1, buf_1, nand2_1, nor2_1 | 440, all pass | 3.9% (mux2i_2 A0 to Y rise slew, A1 and S low, on a grid point) | 17.2% over 19996 entries, bound 25% |
 | sky130hd | tt_025C_0v50 | a2bb2o_1, mux2i_2, fa_1, inv_1, buf_1, nand2_1, nor2_1 | 440, all pass | 3.2% (buf_1 fall slew, between points) | the kit has no table |
 | sky130hd | tt_025C_0v40 | a2bb2o_1, mux2i_2, fa_1, inv_1, buf_1, nand2_1, nor2_1 | 440, all pass | 3.5% (a2bb2o_1 B2 fall slew, between points) | the kit has no table |
-SKY0V30
+| sky130hd | tt_025C_0v30 | a2bb2o_1, buf_1 | 136, all pass | 3.1% (a2bb2o_1 A1_N fall slew, on a grid point) | the kit has no table |
 | ihp-sg13g2 | tt_025C_1v20 | a21oi_2, xor2_1, inv_1, buf_1, nand2_1, nor2_1 | 144, all pass | 3.9% (nor2_1 A rise delay, between points) | 4.5% over 14428 entries, bound 25% |
 | ihp-sg13g2 | tt_025C_0v50 | a21oi_2, xor2_1, inv_1, buf_1, nand2_1, nor2_1 | 144, all pass | 3.9% (xor2_1 A to X rise slew, B high, on a grid point) | the kit has no table |
 | ihp-sg13g2 | tt_025C_0v40 | a21oi_2, xor2_1, inv_1, buf_1, nand2_1, nor2_1 | 144, all pass | 4.0% (a21oi_2 A1 rise slew, between points) | the kit has no table |
@@ -29,26 +29,29 @@ Against the kits' own tables, the sky130 cell furthest off is fa_1 (20.4% median
 
 | kit | corner | cell | what was measured |
 | --- | --- | --- | --- |
-| sky130hd | tt_025C_0v30 | mux2i_2 | 169 points of A0 (A1 and S low) did not settle within 2% of VDD of the rail in three windows; its rerun with settling judged against its DC level was stopped unfinished |
-| sky130hd | tt_025C_0v30 | inv_1 | cell_fall at slew 2.394 ms and load 2.032 fF moves by 3.91% at a quarter of the time step, over its bound of 2.5% |
-| sky130hd | tt_025C_0v30 | nand2_1 | B cell_fall at slew 1.321 ms and load 0.704 fF moves by 10.2% at a quarter of the time step, over its bound of 2.5% |
-| asap7 | tt_025C_0v70 | BUFx2 | not finished; its four decks that ended took 9.3 s a point (2.0 s at 0.4 V), and its fifth, which holds the three slowest slews, was stopped after 75 minutes |
-| asap7 | tt_025C_0v50 | BUFx2 | not finished; its four decks that ended took 31 s a point, and its fifth was stopped after 45 minutes |
+| sky130hd | tt_025C_0v30 | inv_1 | cell_fall at slew 1.567 ms and load 1.074 fF, near where the delay crosses zero, moves from -9.51 ns by 0.242 ns (2.54%) at a quarter of a step already divided by 64, over its bound of 2.5%; 360 decks |
+| sky130hd | tt_025C_0v30 | nand2_1 | still off after five refinements (428 decks); the worst probe, B cell_fall when A at slew 3.162 ms and load 3.399 fF, is 199.6 ns direct against 105.0 ns interpolated (47.4%) |
+| sky130hd | tt_025C_0v30 | nor2_1 | stopped at 374 of 735 planned decks, with refinement still growing |
+| sky130hd | tt_025C_0v30 | mux2i_2 | stopped at 168 of 302 planned decks; every point so far settled against its DC level |
+| sky130hd | tt_025C_0v30 | fa_1 | not run |
 
-These cells are left out of their views and stand in `signoff/pending`, with the cells and corners that were not run.
+These cells are left out of their views and stand in `signoff/pending`, with the tri-state ebufn_4 (see below). At 0.3 V the inverting sky130 cells switch well below the delay threshold, so their cell_fall tables cross zero at slow slews. There the refinement bound of 2.5% of the direct value shrinks toward the 1 ps floor, and both the grid and the time step would have to become ever finer near the zero line. The finer step for short delays brought inv_1's first miss, a 3.9% move at a quarter step at 2.394 ms slew, within its bound, and the arc then failed nearer the zero line.
 
 ## Cost
 
 | kit | corner | FO4 delay of the kit's inverter | slew scale | decks for the cells, in the order of the table above |
 | --- | --- | --- | --- | --- |
 | sky130hd | tt_025C_1v80 | 58.6 ps | 1 | 84, 84, 140, 23, 8, 37, 39 |
-| sky130hd | tt_025C_0v50 | 753 ns | 1.29e4 | 72, 128, 42, 11, 50, 63 |
-| sky130hd | tt_025C_0v40 | 8.80 us | 1.50e5 | 96, 138, 46, 13, 66, 75 |
-| sky130hd | tt_025C_0v30 | 130 us | 2.23e6 | 327, 22 |
+| sky130hd | tt_025C_0v50 | 753 ns | 1.29e4 | 72, 128, 172, 42, 11, 50, 63 |
+| sky130hd | tt_025C_0v40 | 8.80 us | 1.50e5 | 96, 138, 225, 46, 13, 66, 75 |
+| sky130hd | tt_025C_0v30 | 130 us | 2.23e6 | 327, 25 |
 | ihp-sg13g2 | tt_025C_1v20 | 46.6 ps | 1 | 137, 52, 26, 11, 50, 40 |
+| ihp-sg13g2 | tt_025C_0v50 | 1.35 ns | 28.9 | 154, 75, 29, 14, 46, 49 |
 | ihp-sg13g2 | tt_025C_0v40 | 8.72 ns | 187 | 135, 64, 37, 12, 49, 47 |
-| asap7 | tt_025C_0v70 | 11.5 ps | 1 | 18, 18, 10 |
-| asap7 | tt_025C_0v50 | 21.9 ps | 1.90 | 10, 13, 8 |
-| asap7 | tt_025C_0v40 | 48.1 ps | 4.17 | 10, 13, 11, 5 |
+| ihp-sg13g2 | tt_025C_0v30 | 98.6 ns | 2116 | 178, 84, 48, 18, 89, 56 |
+| asap7 | tt_025C_0v70 | 11.5 ps | 1 | 20, 20, 11, 5 |
+| asap7 | tt_025C_0v50 | 21.9 ps | 1.90 | 10, 14, 9, 5 |
+| asap7 | tt_025C_0v40 | 48.1 ps | 4.17 | 10, 14, 12, 5 |
+| asap7 | tt_025C_0v30 | 272 ps | 23.6 | 21, 20, 14, 7 |
 
-Refinement grows the kit's 7 by 7 grids to between 7 by 7 (a2bb2o_1 A1_N at 0.4 V) and 23 by 15 (sg13g2_a21oi_2 B1 at 1.2 V). The counts include decks taken from the cache of interrupted runs of the same decks.
+In the builds before this round, refinement grew the kit's 7 by 7 grids to between 7 by 7 (a2bb2o_1 A1_N at 0.4 V) and 23 by 15 (sg13g2_a21oi_2 B1 at 1.2 V). The counts include decks taken from the cache of interrupted runs of the same decks. The rows of sky130 at 1.8 V, IHP at 1.2 and 0.4 V, and the sky130 cells other than fa_1 at 0.5 and 0.4 V, are from the builds before this round. The sky130 misses at 0.3 V took 360 decks (inv_1) and 428 (nand2_1) before they were left out.
