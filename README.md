@@ -25,8 +25,8 @@ Set up and build the 0.4 V timing view of the sky130 cells, then run the tests a
 | `make KIT=sky130hd CORNER=tt_025C_0v40 views` | FO4 ratio, per-cell views under `build/KIT/CORNER/cells/`, merged view `build/KIT/CORNER/KIT_ovmargin_CORNER.lib` |
 | `make KIT=... CORNER=... lib` | copies the merged view and the per-cell files into `lib/KIT/CORNER/` |
 | `make test` | pytest |
-| `make sample` | rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40, sg13g2_inv_1 at tt_025C_1v20) on two cores, from an empty cache, against its counts of simulated decks and points per kit |
-| `make check` | the sample, then `signoff run` on `signoff/sky130hd.toml` and `signoff/ihp-sg13g2.toml` |
+| `make sample` | rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40, sg13g2_inv_1 at tt_025C_1v20, INVx1_ASAP7_75t_R at tt_025C_0v40) on two cores, from an empty cache, against its counts of simulated decks and points per kit |
+| `make check` | the sample, then `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml` |
 | `make ci` | `test` and `check`, then prints `signoff/pending` |
 | `make roundtrip` | parses, writes and reparses every shipped Liberty file of the three kits and writes `doc/liberty_round_trip.md` (a user's run, not CI's) |
 
