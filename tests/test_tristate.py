@@ -12,7 +12,7 @@ from ovmargin.spice import deck as spice_deck
 from ovmargin.spice.deck import number
 from ovmargin.spice.run import Runner, parse_points
 from ovmargin.timing import tristate
-from ovmargin.timing.characterise import ArcTables, CellTables, CharacteriseError, Window
+from ovmargin.timing.characterise import STEP_FLOOR, ArcTables, CellTables, CharacteriseError, Window, key
 from ovmargin.timing.function import Arc, three_state_pin
 from ovmargin.timing.measure import Thresholds
 from ovmargin.timing.view import TABLE_ORDER, cell_library, corner_header
@@ -93,7 +93,7 @@ def deck(kind, rises):
     kit = kits.load("sky130hd")
     corner = kits.parse_corner("tt_025C_1v80")
     return tristate.edge_deck(kind, kit, corner, "netlist.sp", EBUFN, rises,
-                              [("p0", 1e-11, 10 * FF, 2e-10, 1e-12)], THRESHOLDS, 1e5)
+                              [("p0", 1e-11, 10 * FF, 2e-10, 1e-12)], THRESHOLDS, 1e5, -2.5e-11)
 
 
 def test_enable_deck_starts_the_output_at_the_other_rail(plain_instance):
@@ -102,6 +102,7 @@ def test_enable_deck_starts_the_output_at_the_other_rail(plain_instance):
     assert "alterparam t1=2e-12\n" in rising
     assert "ven en 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} 0)" in rising
     assert "trig v(en) val=0.9 fall=1 targ v(out) val=0.9 rise=1" in rising
+    assert "cl out 0 {cl}\nbhold out 0 i=-2.5e-11*min(1, abs(v(en)-0)/(0.01*{vdd}))\n" in rising
     falling = deck("enable", False)
     assert ".ic v(out)=1.8\n" in falling and "va side_a 0 0" in falling
     assert "targ v(out) val=0.9 fall=1" in falling
@@ -117,6 +118,13 @@ def test_disable_deck_pulls_towards_the_other_rail_to_the_nearest_slew_threshold
     assert "rpull out 0 {rpull}" in falling and "va side_a 0 {vdd}" in falling
     assert "let target = v_start - 0.36\n" in falling and "targ v(out) val=$&target fall=1" in falling
     assert "alterparam rpull=100000" in falling
+    assert "hold" not in rising and "hold" not in falling
+
+
+def test_enable_deck_without_the_leakage_at_its_starting_rail_fails(plain_instance):
+    with pytest.raises(ValueError, match="needs the disabled driver's leakage"):
+        tristate.edge_deck("enable", kits.load("sky130hd"), kits.parse_corner("tt_025C_1v80"), "netlist.sp", EBUFN,
+                           True, [("p0", 1e-11, 10 * FF, 2e-10, 1e-12)], THRESHOLDS, 1e5)
 
 
 # READING EDGES
@@ -161,21 +169,30 @@ def test_disable_start_off_its_rail_by_half_the_move_is_the_limit():
 
 # DISABLE CHECK
 
+VOLTS = np.linspace(-0.18, 1.98, 241)
+NO_LEAKAGE = tristate.Leakage(VOLTS, np.zeros_like(VOLTS))
+
+
 def hand(load, capacitance, pull, fraction):
     return pull * (load + capacitance) * math.log(1 / (1 - fraction))
 
 
+def check(name, entry, start, level, leakage=NO_LEAKAGE):
+    return tristate.tail_check(name, entry, start, level, 100 * FF, 5 * FF, 1e5, THRESHOLDS, 1.8, leakage)
+
+
 def test_tail_hand_calculation():
     # 100 kohm on 105 fF, moved by 20% of the swing: 2.343 ns
-    record = tristate.tail_check("cell_rise", 2.343e-9, 0.0, 0.0, 100 * FF, 5 * FF, 1e5, THRESHOLDS, 1.8)
+    record = check("cell_rise", 2.343e-9, 0.0, 0.0)
     assert record["hand_s"] == pytest.approx(2.3430e-9, rel=1e-4)
+    assert record["hand_without_leakage_s"] == pytest.approx(2.3430e-9, rel=1e-4)
     assert record["within"] is True
 
 
 def test_tail_runs_from_the_level_after_the_enable_ramp_to_the_start_moved_by_the_threshold():
     # from 1.81 V down to 1.7 - 0.36 V through 100 kohm on 105 fF: 10.5 ns * ln(1.81 / 1.34)
-    record = tristate.tail_check("cell_fall", 3.158e-9, 1.7, 1.81, 100 * FF, 5 * FF, 1e5, THRESHOLDS, 1.8)
-    assert record["hand_s"] == pytest.approx(1.05e-8 * math.log(1.81 / 1.34), rel=1e-9)
+    record = check("cell_fall", 3.158e-9, 1.7, 1.81)
+    assert record["hand_s"] == pytest.approx(1.05e-8 * math.log(1.81 / 1.34), rel=1e-6)
     assert record["within"] is True
 
 
@@ -183,17 +200,114 @@ def test_tail_runs_from_the_level_after_the_enable_ramp_to_the_start_moved_by_th
 @pytest.mark.parametrize("factor,within", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
 def test_tail_check_limit_on_both_sides(name, start, factor, within):
     entry = factor * hand(100 * FF, 5 * FF, 1e5, 0.2)
-    assert tristate.tail_check(name, entry, start, start, 100 * FF, 5 * FF, 1e5, THRESHOLDS, 1.8)["within"] is within
+    assert check(name, entry, start, start)["within"] is within
 
 
 def test_tail_measured_to_half_swing_fails():
-    entry = hand(100 * FF, 5 * FF, 1e5, 0.5)
-    assert not tristate.tail_check("cell_fall", entry, 1.8, 1.8, 100 * FF, 5 * FF, 1e5, THRESHOLDS, 1.8)["within"]
+    assert not check("cell_fall", hand(100 * FF, 5 * FF, 1e5, 0.5), 1.8, 1.8)["within"]
 
 
 def test_tail_from_the_wrong_rail_fails():
     with pytest.raises(CharacteriseError, match="not on the driven side"):
-        tristate.tail_check("cell_rise", 1e-9, 0.0, 1.8, 100 * FF, 5 * FF, 1e5, THRESHOLDS, 1.8)
+        check("cell_rise", 1e-9, 0.0, 1.8)
+
+
+@pytest.mark.parametrize("amps", [2e-6, -2e-6])
+@pytest.mark.parametrize("name,start", [("cell_rise", 0.0), ("cell_fall", 1.8)])
+def test_steady_leakage_moves_the_far_rail_of_the_tail(name, start, amps):
+    # a steady current I into the output moves the far rail by I R
+    far = (1.8 if name == "cell_rise" else 0.0) + 1e5 * amps
+    target = start + (0.36 if name == "cell_rise" else -0.36)
+    record = check(name, 1e-9, start, start, tristate.Leakage(VOLTS, np.full_like(VOLTS, amps)))
+    assert record["hand_s"] == pytest.approx(1.05e-8 * math.log((far - start) / (far - target)), rel=1e-6)
+    assert record["hand_without_leakage_s"] == pytest.approx(1.05e-8 * math.log(1 / 0.8), rel=1e-9)
+
+
+@pytest.mark.parametrize("name,start", [("cell_rise", 0.0), ("cell_fall", 1.8)])
+def test_leakage_is_taken_at_the_voltages_the_tail_passes(name, start):
+    # leakage through 200 kohm towards 1.2 V: a divider with the pull resistor, on 105 fF over both
+    leakage = tristate.Leakage(VOLTS, (1.2 - VOLTS) / 2e5)
+    far = 1.8 if name == "cell_rise" else 0.0
+    parallel = 1 / (1 / 1e5 + 1 / 2e5)
+    divider = parallel * (far / 1e5 + 1.2 / 2e5)
+    target = start + (0.36 if name == "cell_rise" else -0.36)
+    record = check(name, 1e-9, start, start, leakage)
+    assert record["hand_s"] == pytest.approx(parallel * 105 * FF * math.log((divider - start) / (divider - target)),
+                                             rel=1e-6)
+
+    # the same currents read against the sweep backwards
+    backwards = check(name, 1e-9, start, start, tristate.Leakage(VOLTS, leakage.amps[::-1]))
+    assert backwards["hand_s"] != pytest.approx(record["hand_s"], rel=0.05)
+
+
+def test_leakage_that_holds_the_output_against_the_pull_resistor_fails():
+    # the tail from 0.2 V to 0.56 V: 12.4 uA out of the output holds it at 0.56 V against 100 kohm from 1.8 V
+    with pytest.raises(CharacteriseError, match="holds the output at 0.56 V"):
+        check("cell_rise", 1e-9, 0.2, 0.2, tristate.Leakage(VOLTS, np.full_like(VOLTS, -1.2401e-5)))
+    assert check("cell_rise", 1e-9, 0.2, 0.2, tristate.Leakage(VOLTS, np.full_like(VOLTS, -1.2399e-5)))["hand_s"] > 0
+
+
+@pytest.mark.parametrize("low, high", [(0.001, 1.8), (0.0, 0.359)])
+def test_tail_outside_the_leakage_sweep_fails(low, high):
+    short = tristate.Leakage(np.linspace(low, high, 18), np.zeros(18))
+    with pytest.raises(CharacteriseError, match="leaves the leakage sweep"):
+        check("cell_rise", 1e-9, 0.0, 0.0, short)
+    check("cell_rise", 1e-9, 0.0, 0.0, tristate.Leakage(np.linspace(0.0, 0.3601, 18), np.zeros(18)))
+
+
+def leakage_output(pull=1e5, reference=1.0, drop=None, garble=None, sign=1.0):
+    """Records of both edges: 0.1 uA into the output, and with the pull resistor beside it."""
+    lines = []
+    for edge in ("rise", "fall"):
+        records = {"v": VOLTS, "i": np.full_like(VOLTS, 1e-7),
+                   "r": 1e-7 - sign * reference * VOLTS / pull}
+        for name, values in records.items():
+            text = " ".join(f"{value:.6g}" for value in values)
+            if f"{name}_{edge}" == garble:
+                text = text.replace("e", "x", 1)
+            if f"{name}_{edge}" != drop:
+                lines.append(f"POINT {name}_{edge} {text}")
+    return "\n".join(lines)
+
+
+def test_leakage_reads_the_current_into_the_output_for_each_edge():
+    found = tristate.read_leakage(leakage_output(), EBUFN, 1.8, 1e5)
+    for rises in (True, False):
+        assert found[rises].volts == pytest.approx(VOLTS)
+        assert found[rises].amps == pytest.approx(np.full_like(VOLTS, 1e-7))
+
+
+@pytest.mark.parametrize("reference,passes", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_pull_resistor_beside_the_output_just_past_its_limit_fails(reference, passes):
+    # off by a share of the voltage, so that the limit of 1% of the current at VDD bites at the top of the sweep
+    scaled = (reference - 1) * 1.8 / 1.98 + 1
+    output = leakage_output(reference=scaled)
+    if passes:
+        tristate.read_leakage(output, EBUFN, 1.8, 1e5)
+    else:
+        with pytest.raises(CharacteriseError, match="the pull resistor draws"):
+            tristate.read_leakage(output, EBUFN, 1.8, 1e5)
+
+
+def test_leakage_read_with_the_wrong_sign_fails():
+    with pytest.raises(CharacteriseError, match="the pull resistor draws"):
+        tristate.read_leakage(leakage_output(sign=-1.0), EBUFN, 1.8, 1e5)
+
+
+@pytest.mark.parametrize("broken", [{"drop": "v_rise"}, {"drop": "r_fall"}, {"garble": "i_fall"},
+                                    {"garble": "v_rise"}])
+def test_missing_or_garbled_leakage_record_fails(broken):
+    with pytest.raises(CharacteriseError, match="failed to measure"):
+        tristate.read_leakage(leakage_output(**broken), EBUFN, 1.8, 1e5)
+
+
+def test_leakage_deck_sweeps_the_disabled_output_with_the_data_of_each_edge(plain_instance):
+    text = tristate.leakage_deck(kits.load("sky130hd"), kits.parse_corner("tt_025C_0v30"), "netlist.sp", EBUFN, 1e5)
+    assert "ven en 0 {vdd}\n" in text
+    rise, fall = text.split("echo POINT r_rise")
+    assert "alterparam l_a=0\n" in rise and "alterparam l_a=0.3\n" in fall
+    assert text.count("dc vout -0.03 0.33075 0.0015\n") == 4
+    assert text.count("alterparam rref=100000\n") == 2
 
 
 # OUTPUT CAPACITANCE
@@ -298,12 +412,16 @@ def test_view_writes_three_state_groups_from_their_own_tables():
 # WHOLE CELL, ANSWERED BY FORMULAE
 
 class FormulaRunner:
-    """Answers every deck of a three-state cell from formulae of slew, load and pull resistor."""
+    """Answers every deck of a three-state cell from formulae of slew, load and pull resistor. The
+    disabled driver leaks `leakage` times 1 + V amperes into its output with the data of the
+    disable rise, and -2 times that with the data of the disable fall."""
 
-    def __init__(self, capacitance=5.3e-15, turn_off=2e-12, tail_factor=1.0):
+    def __init__(self, capacitance=5.3e-15, turn_off=2e-12, tail_factor=1.0, leakage=1e-12, vdd=1.8):
         self.capacitance = capacitance
         self.turn_off = turn_off
         self.tail_factor = tail_factor
+        self.leakage = leakage
+        self.vdd = vdd
         self.decks = []
 
     def run_all(self, decks, finished=None):
@@ -316,29 +434,50 @@ class FormulaRunner:
 
     def answer(self, deck):
         title = deck.splitlines()[0]
+        if "leakage" in title:
+            return self.leakage_answer(deck)
         params, lines = {}, []
         for line in deck.splitlines():
             if line.startswith("alterparam "):
                 name, value = line.split()[1].split("=")
                 params[name] = float(value)
+            elif line.startswith("tran "):
+                params["step"] = float(line.split()[4])
             elif line.startswith("echo POINT"):
                 lines.append(self.point(title, deck, line.split()[2], params))
         if "three_state" not in title and "capacitance" not in title:
             lines.append("LEVELS 0 1.8")
         return "\n".join(lines)
 
+    def leakage_answer(self, deck):
+        """A steady current into the output, and beside it the pull resistor from the deck."""
+        pull = [float(line.split("=")[1]) for line in deck.splitlines() if line.startswith("alterparam rref=")][1]
+        volts = np.linspace(-0.1 * self.vdd, 1.1 * self.vdd, 241)
+        lines = []
+        for edge, scale in (("rise", 1.0), ("fall", -2.0)):
+            amps = scale * self.leakage * (1 + volts)
+            for name, values in (("v", volts), ("i", amps), ("r", amps - volts / pull)):
+                lines.append(f"POINT {name}_{edge} " + " ".join(f"{value:.6g}" for value in values))
+        return "\n".join(lines)
+
+    def edge_delay(self, kind, rises, params):
+        if kind == "disable":
+            tail = params["rpull"] * (params["cl"] + self.capacitance) * math.log(1.25)
+            return (self.turn_off if rises else 2 * self.turn_off) + self.tail_factor * tail
+        return 1e-11 + 0.3 * params["tr"] + 2e3 * params["cl"]
+
     def point(self, title, deck, point, params):
+        low, high = 0.0, self.vdd
         if "capacitance" in title:
             values = [-self.capacitance * 1.8, self.capacitance * 1.8, -5e-15 * 1.8, 5e-15 * 1.8, 0.0, 0.0]
         elif "three_state_disable" in title:
             rises = "rpull out vdd" in deck
-            tail = params["rpull"] * (params["cl"] + self.capacitance) * math.log(1.25)
-            turn_off = self.turn_off if rises else 2 * self.turn_off
-            values = [turn_off + self.tail_factor * tail, 4e-15, 0.0 if rises else 1.8, 0.0 if rises else 1.8]
+            start = low if rises else high
+            values = [self.edge_delay("disable", rises, params), 4e-15, start, start]
         elif "three_state_enable" in title:
             rises = ".ic v(out)=0\n" in deck
-            delay = 1e-11 + 0.3 * params["tr"] + 2e3 * params["cl"]
-            values = [delay, 2 * delay, 3e-15, 0.0 if rises else 1.8, 1.8 if rises else 0.0]
+            delay = self.edge_delay("enable", rises, params)
+            values = [delay, 2 * delay, 3e-15, low if rises else high, high if rises else low]
         else:
             delay = 1e-11 + 0.3 * params["tr"] + 2e3 * params["cl"]
             values = [delay, 2 * delay, 1.5 * delay, 3 * delay, -2e-15 * 1.8, 2e-15 * 1.8, 1.8, 0.0]
@@ -383,6 +522,17 @@ def test_cell_decks_place_the_index_less_the_written_output_capacitance(monkeypa
     assert all(check["within"] for check in summary["disable_check"])
 
 
+def test_enable_decks_hold_the_leakage_of_their_own_data_at_their_starting_rail(monkeypatch):
+    # the enable rise drives A high from 0 V, as the disable fall holds it; the enable fall the other way
+    runner = FormulaRunner()
+    result, summary, written = run_cell(runner, monkeypatch)
+    assert summary["enable_hold_A"] == {"rise": pytest.approx(-2e-12), "fall": pytest.approx(2.8e-12)}
+    holds = {".ic v(out)=0\n" in deck: line for deck in runner.decks if "three_state_enable" in deck.splitlines()[0]
+             for line in deck.splitlines() if line.startswith("bhold ")}
+    assert holds == {True: "bhold out 0 i=-2e-12*min(1, abs(v(en)-0)/(0.01*{vdd}))",
+                     False: "bhold out 0 i=2.8e-12*min(1, abs(v(en)-0)/(0.01*{vdd}))"}
+
+
 def test_disable_tail_to_half_swing_leaves_the_cell_out(monkeypatch):
     runner = FormulaRunner(tail_factor=math.log(2) / math.log(1.25))
     with pytest.raises(CharacteriseError, match="misses the tail through the pull resistor"):
@@ -393,6 +543,7 @@ def test_disable_tail_to_half_swing_leaves_the_cell_out(monkeypatch):
 
 # FO4 figures of sky130 as the flow's fo4.json records them; they size windows and the pull resistor
 FO4 = {"tt_025C_1v80": {"delay": 5.855e-11, "input_capacitance": 2.056e-15},
+       "tt_025C_0v50": {"delay": 7.531e-07, "input_capacitance": 1.403e-15},
        "tt_025C_0v40": {"delay": 8.797e-06, "input_capacitance": 1.391e-15},
        "tt_025C_0v30": {"delay": 1.3037e-04, "input_capacitance": 1.387e-15}}
 
@@ -432,7 +583,7 @@ def test_enable_deck_started_at_the_driven_rail_measures_no_enable(tmp_path):
     kit, corner, netlist, runner = sky130(tmp_path)
     window = Window(FO4[corner.name], THRESHOLDS)
     point = ("p0", 2e-11, 10 * FF, window(2e-11, 15 * FF), window.step(2e-11, 15 * FF))
-    right = tristate.edge_deck("enable", kit, corner, netlist, EBUFN, True, [point], THRESHOLDS)
+    right = tristate.edge_deck("enable", kit, corner, netlist, EBUFN, True, [point], THRESHOLDS, hold=0.0)
     wrong = right.replace(".ic v(out)=0\n", ".ic v(out)=1.8\n")
     assert wrong != right
     outputs = run(runner, [right, wrong])
@@ -445,9 +596,52 @@ def test_enable_deck_started_at_the_driven_rail_measures_no_enable(tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "tt_025C_0v40", pytest.param("tt_025C_0v30", marks=pytest.mark.xfail(
-    strict=True, reason="at 0.3 V the disabled driver's leakage speeds the tail: cell_rise at 224.94 fF is "
-                        "4.048 ms against 4.775 ms by hand, -15.2%"))])
+def test_enable_output_held_against_leakage_through_a_slow_ramp(tmp_path):
+    kit, corner, netlist, runner = sky130(tmp_path, "tt_025C_0v40")
+    window = Window(FO4[corner.name], THRESHOLDS)
+    pull = tristate.PULL_UNITS * window.unit / window.capacitance
+    holds = tristate.enable_holds(tristate.disabled_leakage(runner, kit, corner, netlist, EBUFN, pull), corner.vdd)
+
+    # the kit's slowest slew, scaled to 0.4 V, into its lightest load with 3.5 fF on Z
+    solver = tristate.EdgeSolver(runner, kit, corner, netlist, EBUFN, THRESHOLDS, window, pull, 3.5 * FF, holds)
+    slew, load = 1.5e-9 * 1.502e5, 2.06 * FF
+    point = ("p0", slew, load, *solver.entry("enable", slew, load, 1))
+    decks = [tristate.edge_deck("enable", kit, corner, netlist, EBUFN, False, [point], THRESHOLDS, pull, hold)
+             for hold in (holds[False], 0.0)]
+    held, floating = (tristate.read_edge("enable", parse_points(output, tristate.FIELDS["enable"]).get("p0"),
+                                         corner.vdd, False, THRESHOLDS) for output in run(runner, decks))
+    print(holds, held, floating)
+
+    # held, the driver takes the output through both slew thresholds; floating, leakage takes it
+    # through the first one long before
+    assert held.slew < 0.05 * slew
+    assert floating.slew > 0.5 * slew
+
+
+@pytest.mark.slow
+def test_enable_hold_released_as_the_ramp_ends_lets_the_output_settle(tmp_path):
+    kit, corner, netlist, runner = sky130(tmp_path, "tt_025C_0v30")
+    window = Window(FO4[corner.name], THRESHOLDS)
+    pull = tristate.PULL_UNITS * window.unit / window.capacitance
+    holds = tristate.enable_holds(tristate.disabled_leakage(runner, kit, corner, netlist, EBUFN, pull), corner.vdd)
+
+    # the kit's fastest slew, scaled to 0.3 V, into its lightest load with 3.2 fF on Z
+    solver = tristate.EdgeSolver(runner, kit, corner, netlist, EBUFN, THRESHOLDS, window, pull, 3.2 * FF, holds)
+    slew, load = 1e-11 * 2.227e6, 2.06 * FF
+    point = ("p0", slew, load, *solver.entry("enable", slew, load, 1))
+    released = tristate.edge_deck("enable", kit, corner, netlist, EBUFN, True, [point], THRESHOLDS, pull, holds[True])
+    kept = released.replace("*min(1, abs(v(en)-0)/(0.01*{vdd}))", "")
+    assert kept != released
+    records = [parse_points(output, tristate.FIELDS["enable"]).get("p0") for output in run(runner, [released, kept])]
+    print(holds, records)
+
+    # the enabled output settles 1.7% of VDD below its rail, and 4.9% with 2 pA still taken off it
+    assert isinstance(tristate.read_edge("enable", records[0], corner.vdd, True, THRESHOLDS), tristate.Edge)
+    assert tristate.read_edge("enable", records[1], corner.vdd, True, THRESHOLDS) == "unsettled"
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "tt_025C_0v50", "tt_025C_0v40", "tt_025C_0v30"])
 def test_disable_entry_against_the_tail_through_the_pull_resistor(tmp_path, corner_name):
     kit, corner, netlist, runner = sky130(tmp_path, corner_name)
     fo4 = FO4[corner_name]
@@ -456,9 +650,11 @@ def test_disable_entry_against_the_tail_through_the_pull_resistor(tmp_path, corn
     capacitance_deck, states = tristate.capacitance_deck(kit, corner, netlist, EBUFN, window.unit)
     capacitance = tristate.read_capacitance(run(runner, [capacitance_deck])[0], EBUFN, states, corner.vdd,
                                             tristate.HOLD_DELAYS * window.unit).value
+    leakage = tristate.disabled_leakage(runner, kit, corner, netlist, EBUFN, pull)
 
     # the kit's heaviest index, 224.94 fF, at the smallest slew of the corner
-    solver = tristate.EdgeSolver(runner, kit, corner, netlist, EBUFN, THRESHOLDS, window, pull, capacitance)
+    solver = tristate.EdgeSolver(runner, kit, corner, netlist, EBUFN, THRESHOLDS, window, pull, capacitance,
+                                 tristate.enable_holds(leakage, corner.vdd))
     slew, load = 1e-11 * window.unit / (FO4["tt_025C_1v80"]["delay"] / 5), 224.94 * FF - capacitance
     decks = {rises: tristate.edge_deck("disable", kit, corner, netlist, EBUFN, rises,
                                        [("p0", slew, load, *solver.entry("disable", slew, load, 1))], THRESHOLDS, pull)
@@ -474,11 +670,11 @@ def test_disable_entry_against_the_tail_through_the_pull_resistor(tmp_path, corn
         name = "cell_rise" if rises else "cell_fall"
         edge = tristate.read_edge("disable", record, corner.vdd, rises, THRESHOLDS)
         check = tristate.tail_check(name, edge.delay, edge.start, edge.level, load, capacitance, pull, THRESHOLDS,
-                                    corner.vdd)
+                                    corner.vdd, leakage[rises])
         print(corner_name, check)
         assert check["within"], check
         assert not tristate.tail_check(name, halfway["d"], edge.start, edge.level, load, capacitance, pull,
-                                       THRESHOLDS, corner.vdd)["within"]
+                                       THRESHOLDS, corner.vdd, leakage[rises])["within"]
 
         # the other edge's record starts at the other rail
         other = records[1] if rises else records[0]
@@ -531,3 +727,169 @@ def test_opensta_on_our_view_against_ngspice_at_one_external_load(tmp_path):
         print(edge, delays[edge], external[f"d_{edge}"], doubled[f"d_{edge}"])
         assert delays[edge] == pytest.approx(external[f"d_{edge}"], rel=0.05, abs=2e-12), edge
         assert delays[edge] != pytest.approx(doubled[f"d_{edge}"], rel=0.05, abs=2e-12), edge
+
+
+class JumpRunner(FormulaRunner):
+    """An enable delay that steps from 100 to 300 ps at a 100 ps ramp, which no grid can follow."""
+
+    def edge_delay(self, kind, rises, params):
+        if kind == "enable":
+            return 1e-10 if params["tr"] < 1e-10 else 3e-10
+        return super().edge_delay(kind, rises, params)
+
+
+def test_grid_that_never_settles_names_its_worst_probe(monkeypatch):
+    with pytest.raises(CharacteriseError, match=r"ebufn_4: midpoints still off after 5 refinements; worst probe of "
+                                                r"three_state_enable cell_rise at slew \S+ s, load 5\.7e-15 F: "
+                                                r"direct 1e-10 s, interpolated \S+ s, off by \S+ s \(\S+%\) "
+                                                r"against a bound of 2\.5e-12 s$"):
+        run_cell(JumpRunner(), monkeypatch)
+
+
+# FINER STEP FOR SHORT DELAYS
+
+def edge(delay, slew=math.nan):
+    return tristate.Edge(delay, slew, 0.0, 0.0, math.nan)
+
+
+@pytest.mark.parametrize("delay, slew, divisor", [
+    (1e-8, math.nan, 1), (0.99e-8, math.nan, 4),     # a disable edge has its delay only
+    (1e-8, 1e-8, 1), (2e-8, 0.99e-8, 4), (0.99e-8, 2e-8, 4),
+    (2e-9, 2e-8, 16), (2e-8, 2e-9, 16), (-2e-9, 2e-8, 16),
+])
+def test_edge_step_divisor_takes_the_shorter_of_delay_and_slew(delay, slew, divisor):
+    assert tristate.step_divisor(1e-8, edge(delay, slew)) == divisor
+
+
+def test_edge_step_divisor_keeps_the_arc_floor():
+    assert tristate.step_divisor(STEP_FLOOR, edge(0.0)) == 1
+    assert tristate.step_divisor(1.01 * STEP_FLOOR, edge(0.0, 1e-6)) == 4
+
+
+class StepEdgeRunner(FormulaRunner):
+    """Edge delays at `ratio` of the step that each point first ran at, late by `share` of that step
+    while it runs at it and exact at any finer step; records the steps of each point. A finer run
+    can be made to fail to measure or to end off its rail."""
+
+    def __init__(self, ratio, share=0.0, finer=None):
+        super().__init__(vdd=0.3)
+        self.ratio = ratio
+        self.share = share
+        self.finer = finer
+        self.steps = {}
+
+    def edge_delay(self, kind, rises, params):
+        steps = self.steps.setdefault((kind, rises, params["tr"], params["cl"]), [])
+        steps.append(params["step"])
+        return (self.ratio + (self.share if params["step"] == steps[0] else 0.0)) * steps[0]
+
+    def point(self, title, deck, point, params):
+        text = super().point(title, deck, point, params)
+        if self.finer and any(len(steps) > 1 for steps in self.steps.values()):
+            if self.finer == "drop":
+                return f"POINT {point}"
+            fields = text.split()
+            fields[-1] = fields[-2]
+            return " ".join(fields)
+        return text
+
+
+SLOW_FO4 = {"delay": 5e-6, "input_capacitance": 2e-15}
+SLOW_POINTS = [(1e-6, 1e-15), (1e-5, 1e-14)]
+
+
+def solve_slow(runner, kinds=("enable", "disable")):
+    kit = kits.load("sky130hd")
+    window = Window(SLOW_FO4, THRESHOLDS)
+    pull = tristate.PULL_UNITS * window.unit / window.capacitance
+    solver = tristate.EdgeSolver(runner, kit, kits.parse_corner("tt_025C_0v30"), "netlist.sp", EBUFN, THRESHOLDS,
+                                 window, pull, 5.3e-15, {True: 0.0, False: 0.0})
+    solver.solve({(kind, rises): SLOW_POINTS for kind in kinds for rises in (True, False)})
+    return solver
+
+
+def coarse_step(solver, kind, slew, load):
+    return solver.entry(kind, slew, load, 1)[1]
+
+
+@pytest.mark.parametrize("kind", ["enable", "disable"])
+def test_edge_shorter_than_its_step_is_run_again_finer(plain_instance, kind):
+    # 0.2 of the step and late by 0.1 of it: 0.3 of the step at first, so a quarter of the step
+    runner = StepEdgeRunner(0.2, 0.1)
+    solver = solve_slow(runner, [kind])
+    for rises in (True, False):
+        for slew, load in SLOW_POINTS:
+            coarse = coarse_step(solver, kind, slew, load)
+            steps = runner.steps[(kind, rises, float(number(THRESHOLDS.ramp_rise(slew))), float(number(load)))]
+            assert steps == [pytest.approx(coarse, rel=1e-5), pytest.approx(coarse / 4, rel=1e-5)]
+            found = solver.results[(kind, rises)][key(slew, load)]
+            assert found.delay == pytest.approx(0.2 * coarse, rel=1e-5)
+            assert solver.divisors[(kind, rises)][key(slew, load)] == 4
+
+
+@pytest.mark.parametrize("ratio, runs", [(1.00001, 1), (0.99999, 2)])
+def test_edge_at_its_step_is_the_limit(plain_instance, ratio, runs):
+    runner = StepEdgeRunner(ratio)
+    solve_slow(runner)
+    assert len(runner.steps) == 8
+    assert {len(steps) for steps in runner.steps.values()} == {runs}
+
+
+@pytest.mark.parametrize("finer, reason", [("drop", "failed to measure"), ("off", "did not settle")])
+def test_finer_edge_run_that_fails_fails(plain_instance, finer, reason):
+    with pytest.raises(CharacteriseError, match=rf"ebufn_4 TE_B three_state_enable rise: at a time step divided by "
+                                                rf"4, the point at slew 1e-06 s, load 1e-15 F {reason}$"):
+        solve_slow(StepEdgeRunner(0.2, 0.1, finer), ["enable"])
+
+
+# QUARTER-STEP PROBE RERUN
+
+def test_fine_rerun_of_a_probe_takes_four_times_its_own_divisor(plain_instance):
+    runner = StepEdgeRunner(0.2, 0.1)
+    solver = solve_slow(runner, ["enable"])
+    solver.solve_fine({("enable", True): [SLOW_POINTS[0]]})
+    coarse = coarse_step(solver, "enable", *SLOW_POINTS[0])
+    steps = runner.steps[("enable", True, float(number(THRESHOLDS.ramp_rise(1e-6))), 1e-15)]
+    assert steps == [pytest.approx(coarse, rel=1e-5), pytest.approx(coarse / 4, rel=1e-5),
+                     pytest.approx(coarse / 16, rel=1e-5)]
+    assert solver.fine[("enable", True)][key(*SLOW_POINTS[0])].delay == pytest.approx(0.2 * coarse, rel=1e-5)
+
+
+@pytest.mark.parametrize("finer, reason", [("drop", "failed to measure"), ("off", "did not settle")])
+def test_fine_rerun_that_fails_fails(plain_instance, finer, reason):
+    solver = solve_slow(StepEdgeRunner(1.5, 0.0, finer), ["enable"])
+    with pytest.raises(CharacteriseError, match=rf"ebufn_4 TE_B three_state_enable rise: at a quarter of the time "
+                                                rf"step, the point at slew 1e-06 s, load 1e-15 F {reason}$"):
+        solver.solve_fine({("enable", True): [SLOW_POINTS[0]]})
+
+
+class MovingJumpRunner(JumpRunner):
+    """The jump, with every enable delay late by `share` of its time step; records the steps of each
+    enable point."""
+
+    def __init__(self, share):
+        super().__init__()
+        self.share = share
+        self.steps = {}
+
+    def edge_delay(self, kind, rises, params):
+        if kind != "enable":
+            return super().edge_delay(kind, rises, params)
+        self.steps.setdefault((rises, params["tr"], params["cl"]), []).append(params["step"])
+        return super().edge_delay(kind, rises, params) + self.share * params["step"]
+
+
+def test_probe_that_moves_past_its_bound_at_a_quarter_step_leaves_the_cell_out(monkeypatch):
+    with pytest.raises(CharacteriseError, match=r"ebufn_4 TE_B three_state_enable: cell_rise at slew \S+ s, load "
+                                                r"\S+ F: direct \S+ s moves by \S+ s \(\S+%\) to \S+ s at a quarter "
+                                                r"of the time step, more than its bound of \S+ s"):
+        run_cell(MovingJumpRunner(3.0), monkeypatch)
+
+
+def test_probe_that_holds_at_a_quarter_step_goes_on_refining(monkeypatch):
+    # a hundredth of a step moves no probe by a tenth of its 2.5 ps bound
+    runner = MovingJumpRunner(0.01)
+    with pytest.raises(CharacteriseError, match="midpoints still off after 5 refinements"):
+        run_cell(runner, monkeypatch)
+    again = [steps for steps in runner.steps.values() if len(steps) > 1]
+    assert again and all(steps == [steps[0], pytest.approx(steps[0] / 4, rel=1e-5)] for steps in again)

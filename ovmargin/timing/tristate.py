@@ -1,5 +1,6 @@
 import itertools
 import math
+import re
 import sys
 import threading
 from dataclasses import dataclass, replace
@@ -13,18 +14,20 @@ from . import characterise as char
 from .characterise import ArcTables, CellTables, CharacteriseError, Window, key
 from .function import Arc, parse_function, three_state_pin
 from .interp import refine_index
-from .measure import SETTLED
+from .measure import SETTLED, PointResult
 from .view import fmt
 
 # Disable pull resistor in unit resistances (unit delay over the FO4 input capacitance). At 20
-# the disabled ebufn_4's leakage at 0.4 V carries a tenth of the pull current and the tail misses
-# its hand calculation by 5%; at 5 the enabled pMOS stack at 1.8 V still holds within 8% of VDD.
+# the disabled ebufn_4's leakage at 0.4 V carries a tenth of the pull current; at 5 the enabled
+# pMOS stack at 1.8 V still holds within 8% of VDD.
 PULL_UNITS = 5
 REFERENCE = 5e-15        # known capacitor beside the output in the capacitance deck
 REFERENCE_TOL = 0.01     # its charge over swing must read within 1% of its value
 HOLD_DELAYS = 20         # capacitance deck: hold after each ramp of the output, in unit delays
 CHECK_TOL = 0.05         # disable entry against the hand calculation of its tail
 START_SHARE = 0.5        # a driven start may sit off its rail by half the move that the disable delay waits for
+LEAKAGE_STEPS = 240      # DC sweep of the disabled output from a tenth of VDD below ground to a tenth above VDD
+TAIL_STEPS = 1000        # intervals of the tail integral
 
 ENABLE_TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 DISABLE_TABLES = ["cell_rise", "cell_fall"]
@@ -132,7 +135,8 @@ def point_lines(kind, point_id, slew, load, window, step, thresholds, vdd, enabl
     rise_time = ramp(thresholds, slew, enable_rises)
 
     # A disabled output floats from its initial condition and leaks away from it (at 0.4 V a 2 fF
-    # load drifted by 0.12 to 0.21 V in a twentieth of the window), so it is enabled at once.
+    # load drifted by 0.12 to 0.21 V in a twentieth of the window), so it is enabled at once, and
+    # the enable deck holds it against that leakage for the length of the ramp.
     start = 2 * step if kind == "enable" else window / 20
     stop = start + rise_time + window
     delay_level, first, last = crossing(thresholds, output_rises)
@@ -167,12 +171,21 @@ def point_lines(kind, point_id, slew, load, window, step, thresholds, vdd, enabl
     return lines
 
 
-def edge_deck(kind, kit, corner, netlist, driver, output_rises, points, thresholds, pull=None):
+def edge_deck(kind, kit, corner, netlist, driver, output_rises, points, thresholds, pull=None, hold=None):
     """One deck of an enable or disable edge; points are (id, slew, load, window, step) in SI units.
 
     An enable deck holds the data at the value being driven and starts the output at the other
-    rail through the load's initial condition. A disable deck drives the output to its starting
-    rail and pulls it towards the other one through a resistor."""
+    rail through the load's initial condition. hold is the disabled driver's leakage into the
+    output at that rail, which a current source takes off again until the enable ramp ends. At
+    0.4 V the leakage of a disabled ebufn_4 carries a 5.6 fF output through the first slew
+    threshold within a slow enable ramp, so without it the transition tables measure the leakage
+    and not the driver. The source is released as the ramp ends, because at 0.3 V its 2 pA held
+    the enabled output 10 mV further off its rail, beyond the settle limit. It follows the enable
+    pin over the last hundredth of VDD rather than time, because a corner of a time source is a
+    breakpoint and moved the 1.8 V transition tables by up to 0.9%. A disable deck drives the
+    output to its starting rail and pulls it towards the other one through a resistor."""
+    if kind == "enable" and hold is None:
+        raise ValueError("an enable deck needs the disabled driver's leakage at its starting rail")
     enable_rises = driver.enable_rises(kind)
     body = []
     for point_id, slew, load, window, step in points:
@@ -188,7 +201,7 @@ def edge_deck(kind, kit, corner, netlist, driver, output_rises, points, threshol
     )
     if kind == "enable":
         return spice_deck.render("tristate_enable.sp", sides=side_lines(driver, driver.driving(output_rises)),
-                                 start=number(0.0 if output_rises else corner.vdd), **fields)
+                                 start=number(0.0 if output_rises else corner.vdd), hold=number(hold), **fields)
     return spice_deck.render("tristate_disable.sp", sides=side_lines(driver, driver.driving(not output_rises)),
                              pull="vdd" if output_rises else "0", **fields)
 
@@ -233,10 +246,21 @@ def failure_text(points):
 
 # SOLVER
 
+def as_point(edge):
+    """An edge in the shape of an arc point, its delay in both delays and its slew in both slews.
+    A disable edge has no slew and takes its delay there too."""
+    slew = edge.delay if math.isnan(edge.slew) else edge.slew
+    return PointResult(edge.delay, edge.delay, slew, slew, 0.0, 0.0)
+
+
+def step_divisor(step, edge):
+    return char.step_divisor(step, as_point(edge))
+
+
 class EdgeSolver:
     """Grid points of the enable and disable edges of one three-state output."""
 
-    def __init__(self, runner, kit, corner, netlist, driver, thresholds, window, pull, capacitance):
+    def __init__(self, runner, kit, corner, netlist, driver, thresholds, window, pull, capacitance, holds):
         self.runner = runner
         self.kit = kit
         self.corner = corner
@@ -246,7 +270,11 @@ class EdgeSolver:
         self.window = window
         self.pull = pull
         self.capacitance = capacitance
+        self.holds = holds       # output rises -> leakage taken off the output of an enable deck
         self.results = {}        # (kind, output rises) -> {key: Edge}
+        self.widths = {}         # (kind, output rises) -> {key: window widening it settled in}
+        self.divisors = {}       # (kind, output rises) -> {key: step divisor of its result}
+        self.fine = {}           # (kind, output rises) -> {key: Edge at a quarter of its step}
         self.planned = 0
         self.finished = 0
         self.lock = threading.Lock()
@@ -257,54 +285,115 @@ class EdgeSolver:
             print(f"{self.driver.cell} {self.driver.output} three-state at {self.corner.name}: "
                   f"{self.finished} of {self.planned} decks done", file=sys.stderr, flush=True)
 
-    def entry(self, kind, slew, load, widen):
+    def entry(self, kind, slew, load, widen, divisor=1):
         """Window and largest step; the disable window also holds twice the tail's time constant."""
         total = load + self.capacitance
         window = self.window(slew, total, widen)
         if kind == "disable":
             window += widen * 2 * self.pull * total
-        return window, self.window.step(slew, total, widen)
+        return window, self.window.step(slew, total, widen) / divisor
+
+    def where(self, kind, rises):
+        return f"{self.driver.cell} {self.driver.enable} three_state_{kind} {'rise' if rises else 'fall'}"
+
+    def run_points(self, groups):
+        """groups: {(kind, output rises): [(point, widen, step divisor)]}; returns
+        {(kind, output rises): [(point, result)]} with result an Edge, None or "unsettled"."""
+        decks, order = [], []
+        for (kind, rises), points in groups.items():
+            for start in range(0, len(points), char.CHUNK):
+                chunk = points[start:start + char.CHUNK]
+                entries = [(f"p{position}", slew, load, *self.entry(kind, slew, load, widen, divisor))
+                           for position, ((slew, load), widen, divisor) in enumerate(chunk)]
+                decks.append(edge_deck(kind, self.kit, self.corner, self.netlist, self.driver, rises,
+                                       entries, self.thresholds, self.pull, self.holds[rises]))
+                order.append((kind, rises, chunk))
+        if not decks:
+            return {}
+        self.planned += len(decks)
+        outputs = self.runner.run_all(decks, self.deck_finished)
+
+        found = {}
+        for (kind, rises, chunk), output in zip(order, outputs):
+            if isinstance(output, Exception):
+                raise CharacteriseError(f"{self.where(kind, rises)}: {output}")
+            points = parse_points(output, FIELDS[kind])
+            for position, (point, _, _) in enumerate(chunk):
+                result = read_edge(kind, points.get(f"p{position}"), self.corner.vdd, rises, self.thresholds)
+                found.setdefault((kind, rises), []).append((point, result))
+        return found
 
     def solve(self, requests):
         """requests: {(kind, output rises): [(slew, load)]}; fills self.results or raises."""
         pending = {request: sorted({key(*point) for point in points}) for request, points in requests.items()}
+        solved = []
         for attempt in range(char.WINDOW_TRIES):
             widen = 4 ** attempt
-            decks, order = [], []
-            for (kind, rises), points in pending.items():
-                known = self.results.setdefault((kind, rises), {})
+            groups = {}
+            for request, points in pending.items():
+                known = self.results.setdefault(request, {})
                 todo = [point for point in points if point not in known]
-                for start in range(0, len(todo), char.CHUNK):
-                    chunk = todo[start:start + char.CHUNK]
-                    entries = [(f"p{position}", slew, load, *self.entry(kind, slew, load, widen))
-                               for position, (slew, load) in enumerate(chunk)]
-                    decks.append(edge_deck(kind, self.kit, self.corner, self.netlist, self.driver, rises,
-                                           entries, self.thresholds, self.pull))
-                    order.append((kind, rises, chunk))
-            if not decks:
-                return
-            self.planned += len(decks)
-            outputs = self.runner.run_all(decks, self.deck_finished)
+                if todo:
+                    groups[request] = [(point, widen, 1) for point in todo]
 
             failed = {}
-            for (kind, rises, chunk), output in zip(order, outputs):
-                where = f"{self.driver.cell} {self.driver.enable} three_state_{kind} {'rise' if rises else 'fall'}"
-                if isinstance(output, Exception):
-                    raise CharacteriseError(f"{where}: {output}")
-                points = parse_points(output, FIELDS[kind])
-                for position, point in enumerate(chunk):
-                    result = read_edge(kind, points.get(f"p{position}"), self.corner.vdd, rises, self.thresholds)
+            for request, found in self.run_points(groups).items():
+                for point, result in found:
                     if isinstance(result, Edge):
-                        self.results[(kind, rises)][point] = result
+                        self.results[request][point] = result
+                        self.widths.setdefault(request, {})[point] = widen
+                        self.divisors.setdefault(request, {})[point] = 1
+                        solved.append((request, point))
                     else:
-                        failed.setdefault((kind, rises), []).append((point, result))
+                        failed.setdefault(request, []).append((point, result))
             pending = {request: [point for point, _ in found] for request, found in failed.items()}
             if not pending:
+                self.solve_short(solved)
                 return
         (kind, rises), points = next(iter(failed.items()))
-        raise CharacteriseError(f"{self.driver.cell} {self.driver.enable} three_state_{kind} "
-                                f"{'rise' if rises else 'fall'}: after {char.WINDOW_TRIES} windows, "
+        raise CharacteriseError(f"{self.where(kind, rises)}: after {char.WINDOW_TRIES} windows, "
                                 f"{failure_text(points)}")
+
+    def solve_short(self, solved):
+        """Points whose delay or slew came out shorter than their time step, again at a finer step."""
+        groups = {}
+        for request, point in solved:
+            kind = request[0]
+            widen = self.widths[request][point]
+            divisor = step_divisor(self.entry(kind, *point, widen)[1], self.results[request][point])
+            if divisor > 1:
+                groups.setdefault(request, []).append((point, widen, divisor))
+        for request, found in self.run_points(groups).items():
+            divisors = {point: divisor for point, _, divisor in groups[request]}
+            for (slew, load), result in found:
+                if not isinstance(result, Edge):
+                    reason = "did not settle" if result == "unsettled" else "failed to measure"
+                    raise CharacteriseError(f"{self.where(*request)}: at a time step divided by "
+                                            f"{divisors[(slew, load)]}, the point at slew {slew:.4g} s, "
+                                            f"load {load:.4g} F {reason}")
+                self.results[request][(slew, load)] = result
+                self.divisors[request][(slew, load)] = divisors[(slew, load)]
+
+    def solve_fine(self, requests):
+        """Points solved already, again at a quarter of their time step in the window they settled in."""
+        groups = {}
+        for request, points in requests.items():
+            known = self.fine.setdefault(request, {})
+            todo = sorted({key(*point) for point in points} - set(known))
+            if todo:
+                groups[request] = [(point, self.widths[request][point], char.FINE_STEP * self.divisors[request][point])
+                                   for point in todo]
+        for request, found in self.run_points(groups).items():
+            for (slew, load), result in found:
+                if not isinstance(result, Edge):
+                    reason = "did not settle" if result == "unsettled" else "failed to measure"
+                    raise CharacteriseError(f"{self.where(*request)}: at a quarter of the time step, the point at "
+                                            f"slew {slew:.4g} s, load {load:.4g} F {reason}")
+                self.fine[request][(slew, load)] = result
+
+    def fine_points(self):
+        return {request: {point: as_point(edge) for point, edge in found.items()}
+                for request, found in self.fine.items()}
 
     def value(self, kind, name, slew, load):
         found = self.results[(kind, "rise" in name)][key(slew, load)]
@@ -314,11 +403,19 @@ class EdgeSolver:
         return np.array([[self.value(kind, name, slew, load) for load in loads] for slew in slews])
 
 
+def probe_text(kind, miss, capacitance):
+    """A probe miss with its index load, the deck load plus the output's own capacitance."""
+    return (f"three_state_{kind} {miss.table} at slew {miss.slew:.4g} s, load {miss.load + capacitance:.4g} F: "
+            f"direct {miss.direct:.4g} s, interpolated {miss.interpolated:.4g} s, off by {miss.error:.3g} s "
+            f"({char.percent(miss.error, miss.direct)}) against a bound of {miss.bound:.3g} s")
+
+
 def refine(solver, grids):
     """grids: {kind: (slews, deck loads)}; each kind's grid gains points until its midpoints hold.
     Returns {kind: (slews, loads, worst midpoint error in percent, refinements)}."""
     grid = {kind: (list(slews), list(loads)) for kind, (slews, loads) in grids.items()}
     worst = {kind: 0.0 for kind in grids}
+    worst_probe = {}
     refinements = {kind: 0 for kind in grids}
     settled = set()
     for round_number in range(char.PROBE_ROUNDS):
@@ -334,11 +431,13 @@ def refine(solver, grids):
             break
         solver.solve(requests)
 
-        for kind in list(grid):
+        # Misses and splits
+        misses, splits = {}, {}
+        for kind in grid:
             if kind in settled:
                 continue
             slews, loads = grid[kind]
-            split_1, split_2, error = set(), set(), 0.0
+            split_1, split_2, error, found = set(), set(), 0.0, []
             for name in KINDS[kind]:
                 table = solver.table(kind, name, slews, loads)
 
@@ -349,7 +448,33 @@ def refine(solver, grids):
                 split_2 |= found_2
                 probes = [(slew, load, direct(slew, load)) for slew, load in char.probe_points(slews, loads)]
                 error = max(error, char.worst_error(slews, loads, table, probes))
+                found += char.probe_misses(slews, loads, table, probes, name, (kind, "rise" in name))
             worst[kind] = error
+            splits[kind] = (split_1, split_2)
+            if found:
+                misses[kind] = found
+                worst_probe[kind] = char.worst_miss(found)
+                print(f"{solver.driver.cell} three_state_{kind} at {solver.corner.name}, grid {len(slews)} by "
+                      f"{len(loads)}: {len(found)} probes off, worst "
+                      f"{probe_text(kind, worst_probe[kind], solver.capacitance)}", file=sys.stderr, flush=True)
+
+        # Misses again at a quarter of the time step
+        fine_requests = {}
+        for found in misses.values():
+            for miss in found:
+                fine_requests.setdefault(miss.state, []).append((miss.slew, miss.load))
+        solver.solve_fine(fine_requests)
+        for kind, found in misses.items():
+            moved = char.worst_move(found, solver.fine_points())
+            if moved:
+                miss, value = moved
+                shown = replace(miss, load=miss.load + solver.capacitance)
+                raise CharacteriseError(f"{solver.driver.cell} {solver.driver.enable} three_state_{kind}: "
+                                        f"{char.step_text(shown, value)}")
+
+        # Refinement
+        for kind, (split_1, split_2) in splits.items():
+            slews, loads = grid[kind]
             if not split_1 and not split_2:
                 settled.add(kind)
             elif round_number < char.PROBE_ROUNDS - 1:
@@ -358,9 +483,10 @@ def refine(solver, grids):
 
     unsettled = [kind for kind in grid if kind not in settled]
     if unsettled:
-        detail = ", ".join(f"three_state_{kind} {worst[kind]:.1f}%" for kind in unsettled)
+        detail = "; ".join(f"worst probe of {probe_text(kind, worst_probe[kind], solver.capacitance)}"
+                           for kind in unsettled)
         raise CharacteriseError(f"{solver.driver.cell}: midpoints still off after {char.PROBE_ROUNDS - 1} "
-                                f"refinements ({detail})")
+                                f"refinements; {detail}")
     return {kind: (*grid[kind], worst[kind], refinements[kind]) for kind in grid}
 
 
@@ -446,21 +572,125 @@ def output_capacitance(runner, kit, corner, netlist, driver, unit):
 
 # DISABLE CHECK
 
-def tail_check(name, entry, start, level, load, capacitance, pull, thresholds, vdd):
+@dataclass(frozen=True)
+class Leakage:
+    """Current that the disabled driver puts into its output, over output voltage."""
+    volts: np.ndarray
+    amps: np.ndarray
+
+    def at(self, volts):
+        if not (self.volts[0] <= np.min(volts) and np.max(volts) <= self.volts[-1]):
+            raise CharacteriseError(f"the tail from {np.min(volts):.4g} to {np.max(volts):.4g} V leaves the "
+                                    f"leakage sweep ({self.volts[0]:.4g} to {self.volts[-1]:.4g} V)")
+        return np.interp(volts, self.volts, self.amps)
+
+
+def leakage_deck(kit, corner, netlist, driver, pull):
+    """The output held by a swept DC source with the driver off, with the data of each disable
+    edge, once alone and once beside the pull resistor to ground as a known current."""
+    vdd = corner.vdd
+    step = 1.2 * vdd / LEAKAGE_STEPS
+    body = []
+    for rises in (True, False):
+        edge = "rise" if rises else "fall"
+        state = driver.driving(not rises)
+        body += [f"alterparam l_{pin.lower()}={number(vdd if state[pin] else 0.0)}" for pin in driver.data]
+        for name, resistor in (("i", 1e30), ("r", pull)):
+            body += [
+                f"alterparam rref={number(resistor)}",
+                "reset",
+                f"dc vout {number(-0.1 * vdd)} {number(1.1 * vdd + step / 2)} {number(step)}",
+            ]
+            if name == "i":
+                body.append(f"echo POINT v_{edge} $&v(out)")
+            body.append(f"echo POINT {name}_{edge} $&i(vout)")
+    return spice_deck.render(
+        "tristate_leakage.sp",
+        title=f"{driver.cell} {driver.output} leakage with the driver off at {corner.name}",
+        levels=" ".join(f"l_{pin.lower()}=0" for pin in driver.data),
+        off=level(driver.off),
+        sides="\n".join(f"v{pin.lower()} side_{pin.lower()} 0 {{l_{pin.lower()}}}" for pin in driver.data),
+        instance=spice_deck.instance(kit, netlist, driver.cell, nodes(driver)),
+        points="\n".join(body),
+        **spice_deck.header_fields(kit, corner, netlist),
+    )
+
+
+def read_vector(output, name):
+    """All values of one POINT line, or None when it is missing, repeated or garbled."""
+    found = re.findall(rf"^POINT {name} (.*)$", output, re.MULTILINE)
+    if len(found) != 1:
+        return None
+    try:
+        values = np.array([float(field) for field in found[0].split()])
+    except ValueError:
+        return None
+    return values if values.size and np.isfinite(values).all() else None
+
+
+def read_leakage(output, driver, vdd, pull):
+    """{output rises: Leakage}, or an error. The pull resistor beside the output must draw its own
+    current at every voltage, so that a wrong sign, unit or sweep cannot pass."""
+    found = {}
+    for rises in (True, False):
+        edge = "rise" if rises else "fall"
+        where = f"{driver.cell} {driver.output} leakage before the disable {edge}"
+        volts, alone, beside = (read_vector(output, f"{name}_{edge}") for name in ("v", "i", "r"))
+        if volts is None or alone is None or beside is None or not volts.size == alone.size == beside.size:
+            raise CharacteriseError(f"{where}: failed to measure")
+        if volts.size < 2 or (np.diff(volts) <= 0).any():
+            raise CharacteriseError(f"{where}: the sweep is not increasing")
+        drawn = alone - beside
+        off = np.abs(drawn - volts / pull)
+        worst = int(np.argmax(off))
+        if off[worst] > REFERENCE_TOL * vdd / pull:
+            raise CharacteriseError(f"{where}: the pull resistor draws {drawn[worst]:.4g} A at {volts[worst]:.4g} V, "
+                                    f"not {volts[worst] / pull:.4g} A within {100 * REFERENCE_TOL:g}% of "
+                                    f"{vdd / pull:.4g} A")
+        found[rises] = Leakage(volts, alone)
+    return found
+
+
+def disabled_leakage(runner, kit, corner, netlist, driver, pull):
+    output = runner.run_all([leakage_deck(kit, corner, netlist, driver, pull)])[0]
+    if isinstance(output, Exception):
+        raise CharacteriseError(f"{driver.cell} {driver.output} leakage: {output}")
+    return read_leakage(output, driver, corner.vdd, pull)
+
+
+def enable_holds(leakage, vdd):
+    """{output rises: current} that holds the output of an enable deck at its starting rail. The
+    enable edge that rises holds the data of the disable edge that falls, and the other way round."""
+    return {rises: float(leakage[not rises].at(np.array([0.0 if rises else vdd]))[0]) for rises in (True, False)}
+
+
+def tail_check(name, entry, start, level, load, capacitance, pull, thresholds, vdd, leakage):
     """A disable entry against the hand calculation of the output's tail through the pull resistor,
     from its level as the enable pin ends its ramp to its starting level moved by the slew
     threshold, with the driver taken as off from the enable pin's delay threshold. load is the
-    deck's, capacitance the output's own. Returns a record with the relative error."""
+    deck's, capacitance the output's own, leakage the disabled driver's current into the output.
+    Returns a record with the relative error.
+
+    At 0.3 V on sky130 the disabled driver's leakage is of the order of the pull current, so the
+    tail is integrated over the output voltage with both currents."""
     rises = name == "cell_rise"
     far = vdd if rises else 0.0
     target = start + move(thresholds, rises) * vdd * (1 if rises else -1)
     if not (far - level) / (far - target) > 1:
         raise CharacteriseError(f"{name}: the output is at {level:.4g} V as the enable pin ends its ramp, "
                                 f"not on the driven side of {target:.4g} V")
-    hand = pull * (load + capacitance) * math.log((far - level) / (far - target))
+    total = load + capacitance
+    path = np.linspace(level, target, TAIL_STEPS + 1)
+    current = (far - path) / pull + leakage.at(path)
+    stalled = np.flatnonzero(current * (far - target) <= 0)
+    if stalled.size:
+        raise CharacteriseError(f"{name}: the disabled driver's leakage holds the output at {path[stalled[0]]:.4g} V "
+                                f"against the pull resistor")
+    hand = float(np.trapezoid(total / current, path))
+    plain = pull * total * math.log((far - level) / (far - target))
     error = float(entry / hand - 1)
-    return {"table": name, "entry_s": float(entry), "hand_s": hand, "error_pct": round(100 * error, 3),
-            "within": abs(error) <= CHECK_TOL}
+    return {"table": name, "entry_s": float(entry), "hand_s": hand, "hand_without_leakage_s": plain,
+            "error_pct": round(100 * error, 3), "within": abs(error) <= CHECK_TOL}
 
 
 # CELL
@@ -471,9 +701,11 @@ def characterise(runner, kit, corner, netlist, driver, grids, thresholds, fo4, s
     window = Window(fo4, thresholds)
     pull = PULL_UNITS * window.unit / window.capacitance
 
-    # Output capacitance with the driver off
+    # Output capacitance and leakage with the driver off
     measured = output_capacitance(runner, kit, corner, netlist, driver, window.unit)
     written = float(fmt(measured.value / cap_unit)) * cap_unit
+    leakage = disabled_leakage(runner, kit, corner, netlist, driver, pull)
+    holds = enable_holds(leakage, corner.vdd)
 
     # Data arcs with the driver on
     data_grids = {}
@@ -488,7 +720,7 @@ def characterise(runner, kit, corner, netlist, driver, grids, thresholds, fo4, s
     # Enable and disable arcs
     slews, loads = grids[driver.enable]
     deck_loads = [value - written for value in index_loads(loads, written, smallest_pin)]
-    solver = EdgeSolver(runner, kit, corner, netlist, driver, thresholds, window, pull, written)
+    solver = EdgeSolver(runner, kit, corner, netlist, driver, thresholds, window, pull, written, holds)
     grid = refine(solver, {kind: (slews, deck_loads) for kind in KINDS})
 
     first = {kind: solver.results[(kind, True)][key(grid[kind][0][0], grid[kind][1][0])] for kind in KINDS}
@@ -507,10 +739,15 @@ def characterise(runner, kit, corner, netlist, driver, grids, thresholds, fo4, s
     kind_slews, kind_loads = grid["disable"][:2]
     checks = []
     for name in DISABLE_TABLES:
-        edge = solver.results[("disable", name == "cell_rise")][key(kind_slews[0], kind_loads[-1])]
+        rises = name == "cell_rise"
+        edge = solver.results[("disable", rises)][key(kind_slews[0], kind_loads[-1])]
         entry = solver.table("disable", name, kind_slews, kind_loads)[0][-1]
-        checks.append(tail_check(name, entry, edge.start, edge.level, kind_loads[-1], written, pull, thresholds,
-                                 corner.vdd))
+        try:
+            checks.append(tail_check(name, entry, edge.start, edge.level, kind_loads[-1], written, pull, thresholds,
+                                     corner.vdd, leakage[rises]))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{driver.cell} three_state_disable at slew {kind_slews[0]:.4g} s, load "
+                                    f"{kind_loads[-1] + written:.4g} F: {error}") from None
     misses = [check for check in checks if not check["within"]]
     if misses:
         detail = "; ".join(f"{check['table']} {check['entry_s']:.4g} s against {check['hand_s']:.4g} s "
@@ -520,5 +757,6 @@ def characterise(runner, kit, corner, netlist, driver, grids, thresholds, fo4, s
                                 f"by more than {100 * CHECK_TOL:g}%: {detail}")
 
     summary.update(output_capacitance_F=written, output_capacitance_states_F=measured.states,
-                   output_leakage_share=measured.leakage, pull_ohms=pull, disable_check=checks)
+                   output_leakage_share=measured.leakage, pull_ohms=pull,
+                   enable_hold_A={"rise": holds[True], "fall": holds[False]}, disable_check=checks)
     return result, summary, {driver.output: written}

@@ -10,6 +10,7 @@ ven en 0 pwl(0 ${off} {t1} ${off} {t1+tr} ${on})
 ${sides}
 ${instance}
 cl out 0 {cl}
+bhold out 0 i=${hold}*min(1, abs(v(en)-${on})/(0.01*{vdd}))
 .ic v(out)=${start}
 
 .control
