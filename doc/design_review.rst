@@ -139,7 +139,7 @@ Review of the second plan
      - ``three_state_disable`` entries get no independent check from signoff, and a deck that places the index value on Z counts the driver's diffusion twice (about +27% at 1 fF on ebufn_4 at 1.8 V).
      - medium
      - One disable entry per corner against a second deck or a hand calculation. The deck places the index value less the written Z capacitance on the output.
-     - ``tests/test_tristate.py`` compares the disable entry with a hand calculation of the tail through the pull resistor at 1.8 and 0.4 V (at 0.3 V it misses by 15.2% and stands as a listed miss), and our 1.8 V view in OpenSTA with ngspice at a 1 fF external load. ebufn_4 stays out of the views while signoff's own convention differs (``signoff/pending``, a ``tool:`` row).
+     - ``tests/test_tristate.py`` compares the disable entry with a hand calculation of the tail through the pull resistor and the disabled driver's leakage, measured by a DC sweep with the driver off, at 1.8, 0.5, 0.4 and 0.3 V (within +4.1% and +0.8% at every corner, where the tail without leakage was 15.2% off at 0.3 V), and our 1.8 V view in OpenSTA with ngspice at a 1 fF external load. ebufn_4 stays out of the views while signoff's own convention differs (``signoff/pending``, a ``tool:`` row), and it misses at 0.5, 0.4 and 0.3 V.
    * - R17
      - The benchmark took only the (A, A) and (B, B) pin pairings, but on sky130 the mixed pairing is the least (45.44 against 45.96 mV at 0.3 V).
      - medium

@@ -49,6 +49,10 @@ A reltol of 1e-5 or 1e-6 moves these figures by less than 0.02 ns, so the step s
 
 A deck holds at most 40 points, so that the states of one cell share the worker pool. Every deck runs in its own folder with one ngspice thread, and its output is cached by the hash of the deck and its `.spiceinit`.
 
+## Three-state arcs
+
+The enable deck starts the output at the rail opposite to the driven value, and the disable deck pulls it through a resistor of five unit resistances towards the opposite rail, measuring when it has moved by the slew threshold. At 0.4 and 0.3 V the disabled driver's own leakage (3.5 pA at 0.4 V) carries a floating output through the slew threshold during a slow enable ramp, before the driver acts. The enable deck therefore takes that leakage, measured by a DC sweep with the driver off at the starting rail, off the output through a behavioural source. The source follows the enable pin and is released over the last hundredth of VDD of its ramp, because a hold kept to the end left the enabled output at 0.3 V 4.9% of VDD below its rail. Each disable entry is checked against a hand calculation of the tail through the pull resistor, integrated with the leakage current that the same DC sweep measures over the output voltage.
+
 ## Grid
 
 Each arc starts from the kit's own index values for that table. The load index keeps the kit's physical values at every corner, with one input pin of the kit's inverter added below it where the kit's axis starts higher. At the ultra-low-voltage corners only the slew index is scaled, by the ratio of the FO4 delay at the corner to the FO4 delay at the nominal corner. The FO4 deck (`fo4.sp`) drives the kit's inverter through a like inverter into four more, over decade windows from 100 ps to 10 ms, and takes the narrowest window in which the output settles and the delay is under a tenth of the window. The input ramp is a hundredth of the window. On ASAP7 it is capped at 10 ps (`fo4_ramp_max`), because the extracted nodes hold charges near 1e-17 C, far below ngspice's default `chgtol`, so the step is not shortened at the shaping inverter's edge and a slow ramp ends in "Timestep too small" in every window from 100 ns up at 0.7 V.

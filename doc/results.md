@@ -34,8 +34,11 @@ Against the kits' own tables, the sky130 cell furthest off is fa_1 (20.4% median
 | sky130hd | tt_025C_0v30 | nor2_1 | stopped at 374 of 735 planned decks, with refinement still growing |
 | sky130hd | tt_025C_0v30 | mux2i_2 | stopped at 168 of 302 planned decks; every point so far settled against its DC level |
 | sky130hd | tt_025C_0v30 | fa_1 | not run |
+| sky130hd | tt_025C_0v50 | ebufn_4 | three_state_disable cell_fall, which crosses zero inside the slew index, moves from 43.16 ns to 44.44 ns at a quarter of the time step (2.97%) at slew 1.464 us and 5.595 fF; 68 decks |
+| sky130hd | tt_025C_0v40 | ebufn_4 | the same arc moves from 130.6 ns to 125.5 ns (3.93%) at slew 24.4 us and 7.794 fF; 64 decks |
+| sky130hd | tt_025C_0v30 | ebufn_4 | A to Z fall_transition moves from 517.2 us to 500.8 us (3.18%) at slew 2.394 ms and 151.7 fF; the three-state arcs run alone also miss |
 
-These cells are left out of their views and stand in `signoff/pending`, with the tri-state ebufn_4 (see below). At 0.3 V the inverting sky130 cells switch well below the delay threshold, so their cell_fall tables cross zero at slow slews. There the refinement bound of 2.5% of the direct value shrinks toward the 1 ps floor, and both the grid and the time step would have to become ever finer near the zero line. The finer step for short delays brought inv_1's first miss, a 3.9% move at a quarter step at 2.394 ms slew, within its bound, and the arc then failed nearer the zero line.
+These cells are left out of their views and stand in `signoff/pending`. ebufn_4 at tt_025C_1v80 is built and left out by a row whose reason starts with 'tool:'. At 0.3 V the inverting sky130 cells switch well below the delay threshold, so their cell_fall tables cross zero at slow slews. There the refinement bound of 2.5% of the direct value shrinks toward the 1 ps floor, and both the grid and the time step would have to become ever finer near the zero line. The finer step for short delays brought inv_1's first miss, a 3.9% move at a quarter step at 2.394 ms slew, within its bound, and the arc then failed nearer the zero line.
 
 ## Cost
 
