@@ -1,6 +1,6 @@
 # Results
 
-The views in `lib/` were built with `make KIT=... CORNER=... views lib`, each run pinned to two or three cores with `taskset`, and judged by `signoff run` on the committed files of each configuration (`signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml`). Where a corner gained a cell, the cell files already committed there were copied into the build folder and merged again with the new one. The figures below are from those runs on 2026-12-20. The asap7 run ended SIGNOFF PASS. The sky130 and IHP runs with `--only liberty,logic,arcs,reference` failed only items on the pending list.
+The views in `lib/` were built with `make KIT=... CORNER=... views lib`, each run pinned to two or three cores with `taskset`, and judged by `signoff run` on the committed files of each configuration (`signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml`). Where a corner gained a cell, the cell files already committed there were copied into the build folder and merged again with the new one. The figures below are from those runs on 2026-12-20. The asap7 run ended SIGNOFF PASS. The sky130 and IHP runs with `--only liberty,logic,arcs,reference` failed only items on the pending list (sky130) or none (IHP).
 
 The headers of the 52 files in `lib/` were rewritten without simulation by `taskset -c 7 .venv/bin/python tools/reheader.py`, which gives each cell file the header that `ovmargin cell` writes now (no kit comments, ASAP7 input and output levels at the corner's supply, SIMPLE's `default_max_transition` for NAND2xp33 and NOR2xp33) and merges each view again from its cell files. A rebuild from an empty cache of sky130_fd_sc_hd__nand2_1, INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt_025C_0v40 on one core gave files equal byte for byte to the rewritten ones. The ASAP7 views were then built again at every corner with the start-up file's `abstol` of 10 pA. The cells built at new corners were written by the new header code. sky130_fd_sc_hd__buf_1 at tt_025C_0v30, rebuilt from an empty cache with the finer step for short delays, equals its committed file byte for byte. sky130_fd_sc_hd__a2bb2o_1 at tt_025C_0v30 was not rebuilt, so its tables are from the code before the DC-level settle rule, the quarter-step rerun and the finer step.
 
