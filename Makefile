@@ -43,7 +43,7 @@ $(VIEW): $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell).done)
 lib: views
 	mkdir -p $(LIBDIR)/cells
 	rm -f $(LIBDIR)/cells/*.lib
-	cp $(VIEW) $(LIBDIR)/
+	cp $(VIEW) $(BUILD)/fo4.json $(LIBDIR)/
 	cp $(BUILD)/cells/*.lib $(LIBDIR)/cells/
 
 test:

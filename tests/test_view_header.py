@@ -53,6 +53,15 @@ def test_header_keeps_only_the_generator_comment():
     assert header.group("wire_load", "small").attr("slope").number() == 1
 
 
+def test_header_drops_the_kit_files_date_and_revision():
+    kit_library = liberty.read(CASES / "header_levels.lib")
+    assert kit_library.attr("date") is not None and kit_library.attr("revision") is not None
+
+    header = levels_header()
+    assert header.attr("date") is None
+    assert header.attr("revision") is None
+
+
 # LEVELS
 
 @pytest.mark.parametrize("group, name, expected", [
@@ -209,6 +218,7 @@ def test_no_comment_of_a_shipped_kit_file_survives(tmp_path, kit_name):
         header = liberty.parse(liberty.write(cell_header(kit, CORNER, kit_library, kit_library.cell(name), 2.0)))
         assert comments(header) == [f"/* {generator_line(kit, CORNER)} */"], name
         assert header.attr("comment") is None
+        assert header.attr("date") is None and header.attr("revision") is None, name
         for group in header.groups("input_voltage") + header.groups("output_voltage"):
             highest = max(value.number() for value in group.attrs("vih") + group.attrs("vimax")
                           + group.attrs("voh") + group.attrs("vomax"))
@@ -232,3 +242,16 @@ def test_asap7_cells_take_their_own_files_default_max_transition(tmp_path, rever
     assert slew("NOR2xp33_ASAP7_75t_R").number() == pytest.approx(4000 * ratio)
     assert slew("INVx1_ASAP7_75t_R").number() == pytest.approx(320 * ratio)
     assert slew("BUFx2_ASAP7_75t_R").number() == pytest.approx(320 * ratio)
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"corner": "tt_025C_0v40"}'])
+def test_reheader_without_a_readable_fo4_ratio_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "fo4.json").write_text(text)
+    with pytest.raises(FlowError, match="no FO4 ratio"):
+        reheader_module().fo4_ratio(tmp_path)
+
+
+def test_reheader_reads_the_ratio_beside_the_view(tmp_path):
+    (tmp_path / "fo4.json").write_text('{"ratio": 150230.9}')
+    assert reheader_module().fo4_ratio(tmp_path) == 150230.9

@@ -1,6 +1,8 @@
-# One-off rewrite of the headers of the view files in lib/ that the flow wrote before its header
-# dropped the kit's comments, set the input and output levels to the corner's supply and took
-# each cell's defaults from its own kit file. Nothing is simulated. Each cell file keeps its
+# Rewrites the headers of the view files in lib/ after a change to the header code alone: first
+# when the header dropped the kit's comments, set the input and output levels to the corner's
+# supply and took each cell's defaults from its own kit file, then when it dropped the kit's date
+# and revision. Nothing is simulated; the FO4 ratio is the one that `make lib` copied beside the
+# view. Each cell file keeps its
 # table templates and cell group and gets the header that `ovmargin cell` writes now, and each
 # merged view is made again from its cell files as `ovmargin view` makes it.
 import argparse
@@ -16,9 +18,9 @@ from ovmargin.timing.view import assemble, fmt
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def fo4_ratio(build, kit, corner):
-    """The FO4 ratio that the corner's build recorded."""
-    path = build / kit.name / corner.name / "fo4.json"
+def fo4_ratio(folder):
+    """The FO4 ratio that the corner's build recorded, as `make lib` copied it."""
+    path = folder / "fo4.json"
     try:
         return json.loads(path.read_text())["ratio"]
     except (OSError, ValueError, KeyError) as error:
@@ -56,7 +58,6 @@ def remerge(folder, kit, corner):
 def main():
     parser = argparse.ArgumentParser(description="rewrite the headers of the committed views")
     parser.add_argument("--lib", type=Path, default=ROOT / "lib")
-    parser.add_argument("--build", type=Path, default=ROOT / "build", help="holds KIT/CORNER/fo4.json")
     args = parser.parse_args()
 
     kit_folders = sorted(path for path in args.lib.iterdir() if path.is_dir())
@@ -68,7 +69,7 @@ def main():
             kit_library = liberty.read(kit_path)
             for folder in sorted(path for path in kit_folder.iterdir() if path.is_dir()):
                 corner = kits.parse_corner(folder.name)
-                ratio = fo4_ratio(args.build, kit, corner)
+                ratio = fo4_ratio(folder)
                 cells = sorted((folder / "cells").glob("*.lib"))
                 for path in cells:
                     reheader_cell(path, kit, corner, kit_library, ratio)

@@ -7,7 +7,7 @@ KEEP_CELL = ["area", "cell_footprint", "dont_touch", "dont_use"]
 KEEP_PIN = ["direction", "function", "three_state", "clock", "related_power_pin",
             "related_ground_pin", "power_down_function"]
 DROP_HEADER = ["lu_table_template", "power_lut_template", "normalized_driver_waveform"]
-DROP_HEADER_ATTRIBUTES = ["comment"]  # the kit's remark on its own file
+DROP_HEADER_ATTRIBUTES = ["comment", "date", "revision"]  # the kit's remarks on its own file
 LEVEL_GROUPS = ["input_voltage", "output_voltage"]
 SUPPLY_NAMES = {"VDD", "VSS", "VCC"}  # Liberty's own names in level expressions
 TABLE_ORDER = ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]

@@ -3,6 +3,7 @@ library ("nokit_levels") {
     /* Models written by a kit's characteriser */
     comment : "kit remark";
     date : "$Date: kit date $";
+    revision : 1.0;
     time_unit : "1ps";
     voltage_unit : "1V";
     current_unit : "1mA";

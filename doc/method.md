@@ -63,7 +63,7 @@ Delays are kept signed. A cell whose switching point lies well below the delay t
 
 ## View header
 
-The header of a cell file is the kit's header, renamed to `KIT_ovmargin_CORNER` and set to the corner. The supply goes into `nom_voltage`, the operating conditions and every `voltage_map` entry that is not ground, and `default_max_transition` is the kit's value times the FO4 ratio. The kit's comments and its `comment` attribute are left out, so the only comment is the generator line. The kit's `date` and `revision` attributes are kept.
+The header of a cell file is the kit's header, renamed to `KIT_ovmargin_CORNER` and set to the corner. The supply goes into `nom_voltage`, the operating conditions and every `voltage_map` entry that is not ground, and `default_max_transition` is the kit's value times the FO4 ratio. The kit's comments and its `comment`, `date` and `revision` attributes are left out, because they describe the kit's file, so the only comment is the generator line. The FO4 record that set the ratio (`fo4.json`) is copied beside each view in `lib/`, and `tools/reheader.py` reads it there when the header code changes and the committed files are rewritten without simulation.
 
 The levels of `input_voltage` and `output_voltage` groups (vil, vih, vimin, vimax, vol, voh, vomin, vomax) follow the supply. A level from ground to the kit's `nom_voltage` is scaled by the corner's supply over `nom_voltage`, so 0 stays 0 and the nominal supply becomes the corner's. A level beyond a rail keeps its distance from that rail (a vimax of `nom_voltage` plus 0.1 V becomes the corner's supply plus 0.1 V). An expression in the supply names, such as `0.7 * VDD`, is kept as it is, because it follows the supply already. Any other text fails with the group and attribute. Of the three kits only the ASAP7 files have these groups, with levels of 0 and 0.7 V.
 
