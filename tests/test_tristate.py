@@ -595,17 +595,23 @@ def test_enable_deck_started_at_the_driven_rail_measures_no_enable(tmp_path):
     assert records[1] is None or abs(records[1]["d"] / edge.delay - 1) > 0.05
 
 
-@pytest.mark.slow
-def test_enable_output_held_against_leakage_through_a_slow_ramp(tmp_path):
-    kit, corner, netlist, runner = sky130(tmp_path, "tt_025C_0v40")
-    window = Window(FO4[corner.name], THRESHOLDS)
+def enable_point(tmp_path, corner_name, capacitance, slew, load):
+    """sky130 at one corner, the holds of its enable decks, and one enable point into load with
+    capacitance on Z."""
+    kit, corner, netlist, runner = sky130(tmp_path, corner_name)
+    window = Window(FO4[corner_name], THRESHOLDS)
     pull = tristate.PULL_UNITS * window.unit / window.capacitance
     holds = tristate.enable_holds(tristate.disabled_leakage(runner, kit, corner, netlist, EBUFN, pull), corner.vdd)
+    solver = tristate.EdgeSolver(runner, kit, corner, netlist, EBUFN, THRESHOLDS, window, pull, capacitance, holds)
+    return kit, corner, netlist, runner, pull, holds, ("p0", slew, load, *solver.entry("enable", slew, load, 1))
 
+
+@pytest.mark.slow
+def test_enable_output_held_against_leakage_through_a_slow_ramp(tmp_path):
     # the kit's slowest slew, scaled to 0.4 V, into its lightest load with 3.5 fF on Z
-    solver = tristate.EdgeSolver(runner, kit, corner, netlist, EBUFN, THRESHOLDS, window, pull, 3.5 * FF, holds)
-    slew, load = 1.5e-9 * 1.502e5, 2.06 * FF
-    point = ("p0", slew, load, *solver.entry("enable", slew, load, 1))
+    slew = 1.5e-9 * 1.502e5
+    kit, corner, netlist, runner, pull, holds, point = enable_point(tmp_path, "tt_025C_0v40", 3.5 * FF, slew,
+                                                                    2.06 * FF)
     decks = [tristate.edge_deck("enable", kit, corner, netlist, EBUFN, False, [point], THRESHOLDS, pull, hold)
              for hold in (holds[False], 0.0)]
     held, floating = (tristate.read_edge("enable", parse_points(output, tristate.FIELDS["enable"]).get("p0"),
@@ -620,15 +626,9 @@ def test_enable_output_held_against_leakage_through_a_slow_ramp(tmp_path):
 
 @pytest.mark.slow
 def test_enable_hold_released_as_the_ramp_ends_lets_the_output_settle(tmp_path):
-    kit, corner, netlist, runner = sky130(tmp_path, "tt_025C_0v30")
-    window = Window(FO4[corner.name], THRESHOLDS)
-    pull = tristate.PULL_UNITS * window.unit / window.capacitance
-    holds = tristate.enable_holds(tristate.disabled_leakage(runner, kit, corner, netlist, EBUFN, pull), corner.vdd)
-
     # the kit's fastest slew, scaled to 0.3 V, into its lightest load with 3.2 fF on Z
-    solver = tristate.EdgeSolver(runner, kit, corner, netlist, EBUFN, THRESHOLDS, window, pull, 3.2 * FF, holds)
-    slew, load = 1e-11 * 2.227e6, 2.06 * FF
-    point = ("p0", slew, load, *solver.entry("enable", slew, load, 1))
+    kit, corner, netlist, runner, pull, holds, point = enable_point(tmp_path, "tt_025C_0v30", 3.2 * FF,
+                                                                    1e-11 * 2.227e6, 2.06 * FF)
     released = tristate.edge_deck("enable", kit, corner, netlist, EBUFN, True, [point], THRESHOLDS, pull, holds[True])
     kept = released.replace("*min(1, abs(v(en)-0)/(0.01*{vdd}))", "")
     assert kept != released

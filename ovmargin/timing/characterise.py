@@ -90,139 +90,185 @@ def step_divisor(step, result):
     return next((divisor for divisor in STEP_DIVISORS if step / divisor <= shortest), STEP_DIVISORS[-1])
 
 
-class ArcSolver:
-    """Grid points and midpoint probes of every side state of every pin of one cell."""
+class PointSolver:
+    """Window tries, the rerun of short delays at a finer step and the quarter-step rerun of probes.
+    A request names one side state of one arc. A subclass builds and reads its decks (timing, deck,
+    read) and names its requests and failures (where, failure_text)."""
 
-    def __init__(self, runner, kit, corner, netlist, cell, inputs, output, thresholds, window, open_outputs):
+    result_type = measure.PointResult
+    step_divisor = staticmethod(step_divisor)
+
+    def __init__(self, runner, kit, corner, netlist, thresholds, window, label):
         self.runner = runner
         self.kit = kit
         self.corner = corner
         self.netlist = netlist
-        self.cell = cell
-        self.inputs = inputs
-        self.output = output
         self.thresholds = thresholds
         self.window = window
-        self.open_outputs = open_outputs
-        self.results = {}            # (pin, state index) -> {key: PointResult}
-        self.widths = {}             # (pin, state index) -> {key: window widening it settled in}
-        self.fine = {}               # (pin, state index) -> {key: PointResult at a quarter of the step}
-        self.divisors = {}           # (pin, state index) -> {key: step divisor of its result}
+        self.label = label           # progress lines
+        self.results = {}            # place -> {key: result}
+        self.widths = {}             # place -> {key: window widening it settled in}
+        self.divisors = {}           # place -> {key: step divisor of its result}
+        self.fine = {}               # place -> {key: result at a quarter of the step}
         self.planned = 0
         self.finished = 0
         self.lock = threading.Lock()
 
+    def place(self, request):
+        """Where a request's points are kept."""
+        return request
+
+    @staticmethod
+    def as_point(result):
+        return result
+
     def deck_finished(self):
         with self.lock:
             self.finished += 1
-            print(f"{self.cell} {self.output} at {self.corner.name}: {self.finished} of {self.planned} decks done",
-                  file=sys.stderr, flush=True)
+            print(f"{self.label}: {self.finished} of {self.planned} decks done", file=sys.stderr, flush=True)
 
     def run_points(self, groups):
-        """groups: {(arc, state index): [(point, widen, step divisor)]}; returns
-        {(arc, state index): [(point, result)]} with result a PointResult, None or "unsettled".
-        A run that fails or a DC level that cannot carry the measures raises."""
+        """groups: {request: [(point, widen, step divisor)]}; returns {request: [(point, result)]}
+        with result of result_type, None or "unsettled". A run that fails raises."""
         decks, order = [], []
-        for (arc, index), points in groups.items():
+        for request, points in groups.items():
             for start in range(0, len(points), CHUNK):
                 chunk = points[start:start + CHUNK]
-                entries = [(f"p{number}", slew, load, self.window(slew, load, widen),
-                            self.window.step(slew, load, widen) / divisor)
+                entries = [(f"p{number}", slew, load, *self.timing(request, slew, load, widen, divisor))
                            for number, ((slew, load), widen, divisor) in enumerate(chunk)]
-                decks.append(measure.arc_deck(self.kit, self.corner, self.netlist, self.cell, arc,
-                                              self.inputs, self.output, entries, self.thresholds,
-                                              self.open_outputs))
-                order.append((arc, index, chunk))
+                decks.append(self.deck(request, entries))
+                order.append((request, chunk))
         if not decks:
             return {}
         self.planned += len(decks)
         outputs = self.runner.run_all(decks, self.deck_finished)
 
         found = {}
-        for (arc, index, chunk), output in zip(order, outputs):
-            where = f"{self.cell} {arc.pin} when {arc.when or '1'}"
+        for (request, chunk), output in zip(order, outputs):
             if isinstance(output, Exception):
-                raise CharacteriseError(f"{where}: {output}")
-            positive = arc.sense == "positive_unate"
-            levels = measure.read_levels(output)
-            if levels is None:
-                raise CharacteriseError(f"{where}: the run gave no DC levels of the output")
-            fault = measure.level_fault(levels, self.corner.vdd, self.thresholds, positive)
-            if fault:
-                raise CharacteriseError(f"{where}: {fault}")
-            points = measure.read_points(output)
-            for number, (point, _, _) in enumerate(chunk):
-                result = measure.read_point(points.get(f"p{number}"), self.corner.vdd, self.thresholds,
-                                            positive, levels)
-                found.setdefault((arc, index), []).append((point, result))
+                raise CharacteriseError(f"{self.where(request)}: {output}")
+            results = self.read(request, output, len(chunk))
+            found.setdefault(request, []).extend((point, result) for (point, _, _), result in zip(chunk, results))
         return found
 
     def solve(self, requests):
-        """requests: {(arc, state index): [(slew, load)]}; fills self.results or raises."""
+        """requests: {request: [(slew, load)]}; fills self.results or raises."""
         pending = {request: [key(*point) for point in points] for request, points in requests.items()}
         solved = []
         for attempt in range(WINDOW_TRIES):
             widen = 4 ** attempt
             groups = {}
-            for (arc, index), points in pending.items():
-                known = self.results.setdefault((arc.pin, index), {})
+            for request, points in pending.items():
+                known = self.results.setdefault(self.place(request), {})
                 todo = sorted({point for point in points if point not in known})
                 if todo:
-                    groups[(arc, index)] = [(point, widen, 1) for point in todo]
+                    groups[request] = [(point, widen, 1) for point in todo]
             failed = {}
-            for (arc, index), found in self.run_points(groups).items():
+            for request, found in self.run_points(groups).items():
+                place = self.place(request)
                 for point, result in found:
-                    if isinstance(result, measure.PointResult):
-                        self.results[(arc.pin, index)][point] = result
-                        self.widths.setdefault((arc.pin, index), {})[point] = widen
-                        self.divisors.setdefault((arc.pin, index), {})[point] = 1
-                        solved.append((arc, index, point))
+                    if isinstance(result, self.result_type):
+                        self.results[place][point] = result
+                        self.widths.setdefault(place, {})[point] = widen
+                        self.divisors.setdefault(place, {})[point] = 1
+                        solved.append((request, point))
                     else:
-                        failed.setdefault((arc, index), []).append((point, result))
+                        failed.setdefault(request, []).append((point, result))
             pending = {request: [point for point, _ in points] for request, points in failed.items()}
             if not pending:
                 self.solve_short(solved)
                 return
-        (arc, index), points = next(iter(failed.items()))
-        raise CharacteriseError(f"{self.cell} {arc.pin} when {arc.when or '1'}: after {WINDOW_TRIES} windows, "
-                                f"{failure_counts(points)}")
+        request, points = next(iter(failed.items()))
+        raise CharacteriseError(f"{self.where(request)}: after {WINDOW_TRIES} windows, {self.failure_text(points)}")
 
     def solve_short(self, solved):
         """Points whose delay or slew came out shorter than their time step, again at a finer step."""
         groups = {}
-        for arc, index, point in solved:
-            widen = self.widths[(arc.pin, index)][point]
-            divisor = step_divisor(self.window.step(*point, widen), self.results[(arc.pin, index)][point])
+        for request, point in solved:
+            place = self.place(request)
+            widen = self.widths[place][point]
+            step = self.timing(request, *point, widen, 1)[1]
+            divisor = self.step_divisor(step, self.results[place][point])
             if divisor > 1:
-                groups.setdefault((arc, index), []).append((point, widen, divisor))
-        for arc, index, point, divisor, result in self.run_again(groups, "at a time step divided by {divisor}"):
-            self.results[(arc.pin, index)][point] = result
-            self.divisors[(arc.pin, index)][point] = divisor
+                groups.setdefault(request, []).append((point, widen, divisor))
+        for request, point, divisor, result in self.run_again(groups, "at a time step divided by {divisor}"):
+            self.results[self.place(request)][point] = result
+            self.divisors[self.place(request)][point] = divisor
 
     def solve_fine(self, requests):
         """Points solved already, again at a quarter of their time step in the window they settled in."""
         groups = {}
-        for (arc, index), points in requests.items():
-            known = self.fine.setdefault((arc.pin, index), {})
+        for request, points in requests.items():
+            place = self.place(request)
+            known = self.fine.setdefault(place, {})
             todo = sorted({key(*point) for point in points} - set(known))
             if todo:
-                groups[(arc, index)] = [(point, self.widths[(arc.pin, index)][point],
-                                         FINE_STEP * self.divisors[(arc.pin, index)][point]) for point in todo]
-        for arc, index, point, _, result in self.run_again(groups, "at a quarter of the time step"):
-            self.fine[(arc.pin, index)][point] = result
+                groups[request] = [(point, self.widths[place][point], FINE_STEP * self.divisors[place][point])
+                                   for point in todo]
+        for request, point, _, result in self.run_again(groups, "at a quarter of the time step"):
+            self.fine[self.place(request)][point] = result
 
     def run_again(self, groups, how):
-        """Points solved already, run at another step; yields (arc, state index, point, divisor,
-        PointResult) and raises on a point that does not settle or measure."""
-        for (arc, index), found in self.run_points(groups).items():
-            divisors = {point: divisor for point, _, divisor in groups[(arc, index)]}
+        """Points solved already, run at another step; yields (request, point, divisor, result) and
+        raises on a point that does not settle or measure."""
+        for request, found in self.run_points(groups).items():
+            divisors = {point: divisor for point, _, divisor in groups[request]}
             for (slew, load), result in found:
-                if not isinstance(result, measure.PointResult):
+                if not isinstance(result, self.result_type):
                     reason = "did not settle" if result == "unsettled" else "failed to measure"
-                    raise CharacteriseError(f"{self.cell} {arc.pin} when {arc.when or '1'}: "
-                                            f"{how.format(divisor=divisors[(slew, load)])}, the point at slew "
-                                            f"{slew:.4g} s, load {load:.4g} F {reason}")
-                yield arc, index, (slew, load), divisors[(slew, load)], result
+                    raise CharacteriseError(f"{self.where(request)}: {how.format(divisor=divisors[(slew, load)])}, "
+                                            f"the point at slew {slew:.4g} s, load {load:.4g} F {reason}")
+                yield request, (slew, load), divisors[(slew, load)], result
+
+    def fine_points(self, request):
+        """Quarter-step results of one request, as PointResults."""
+        return {point: self.as_point(result) for point, result in self.fine.get(self.place(request), {}).items()}
+
+
+class ArcSolver(PointSolver):
+    """Grid points and midpoint probes of every side state of every pin of one cell; a request
+    is (arc, state index)."""
+
+    def __init__(self, runner, kit, corner, netlist, cell, inputs, output, thresholds, window, open_outputs):
+        super().__init__(runner, kit, corner, netlist, thresholds, window, f"{cell} {output} at {corner.name}")
+        self.cell = cell
+        self.inputs = inputs
+        self.output = output
+        self.open_outputs = open_outputs
+
+    def place(self, request):
+        arc, index = request
+        return arc.pin, index
+
+    def where(self, request):
+        arc, _ = request
+        return f"{self.cell} {arc.pin} when {arc.when or '1'}"
+
+    def failure_text(self, points):
+        return failure_counts(points)
+
+    def timing(self, request, slew, load, widen, divisor):
+        """Window and time step of one point."""
+        return self.window(slew, load, widen), self.window.step(slew, load, widen) / divisor
+
+    def deck(self, request, entries):
+        arc, _ = request
+        return measure.arc_deck(self.kit, self.corner, self.netlist, self.cell, arc, self.inputs, self.output,
+                                entries, self.thresholds, self.open_outputs)
+
+    def read(self, request, output, size):
+        """Results of points p0 to p{size - 1}; a DC level that cannot carry the measures raises."""
+        arc, _ = request
+        positive = arc.sense == "positive_unate"
+        levels = measure.read_levels(output)
+        if levels is None:
+            raise CharacteriseError(f"{self.where(request)}: the run gave no DC levels of the output")
+        fault = measure.level_fault(levels, self.corner.vdd, self.thresholds, positive)
+        if fault:
+            raise CharacteriseError(f"{self.where(request)}: {fault}")
+        points = measure.read_points(output)
+        return [measure.read_point(points.get(f"p{number}"), self.corner.vdd, self.thresholds, positive, levels)
+                for number in range(size)]
 
     def table(self, pin, index, slews, loads, name):
         known = self.results[(pin, index)]
@@ -277,7 +323,7 @@ def intervals_to_split(slews, loads, table, direct):
 class Miss:
     """A probe of one table and side state off its bilinear interpolation by more than its bound."""
     table: str
-    state: int
+    state: object                    # solver request of its side state
     slew: float
     load: float
     direct: float
@@ -319,7 +365,7 @@ def worst_miss(misses):
 
 def worst_move(misses, fine):
     """The miss whose direct value moves furthest past its bound at a quarter of the time step, with
-    its fine value, or None; fine: {state index: {key: PointResult}}."""
+    its fine value, or None; fine: {miss state: {key: PointResult}}."""
     worst, worst_ratio = None, 0.0
     for miss in misses:
         value = getattr(fine[miss.state][key(miss.slew, miss.load)], miss.table)
@@ -337,6 +383,83 @@ def step_text(miss, value):
             f"({percent(miss.bound, miss.direct)}); interpolated {miss.interpolated:.4g} s")
 
 
+def refine_grids(solver, cell, grids, requests, tables, moved_text, probe_text, report=None):
+    """Grids gain points until their midpoint probes hold. A group is a pin or a three-state kind.
+
+    grids: {group: (slews, loads)}; requests: {group: [solver request of each side state]};
+    tables(group, slews, loads) yields (request, table name, table, direct value of a point) for
+    each table of the group; moved_text(group, miss, value) is the error of a probe that moves at
+    a quarter of the time step, probe_text(group, miss) names the worst probe of a group that
+    never settles, and report(group, slews, loads, misses, worst), when given, hears of every
+    round's misses. Returns {group: (slews, loads, worst midpoint error in percent, refinements)}."""
+    grid = {group: (list(slews), list(loads)) for group, (slews, loads) in grids.items()}
+    worst = {group: 0.0 for group in grid}
+    worst_probe = {}
+    settled = set()
+    refinements = {group: 0 for group in grid}
+
+    for round_number in range(PROBE_ROUNDS):
+        round_requests = {}
+        for group in grid:
+            if group in settled:
+                continue
+            slews, loads = grid[group]
+            points = [(slew, load) for slew in slews for load in loads] + probe_points(slews, loads)
+            for request in requests[group]:
+                round_requests[request] = points
+        if not round_requests:
+            break
+        solver.solve(round_requests)
+
+        # Misses and splits
+        misses, splits = {}, {}
+        for group in grid:
+            if group in settled:
+                continue
+            slews, loads = grid[group]
+            split_1, split_2, error, found = set(), set(), 0.0, []
+            for request, name, table, direct in tables(group, slews, loads):
+                found_1, found_2 = intervals_to_split(slews, loads, table, direct)
+                split_1 |= found_1
+                split_2 |= found_2
+                probes = [(slew, load, direct(slew, load)) for slew, load in probe_points(slews, loads)]
+                error = max(error, worst_error(slews, loads, table, probes))
+                found += probe_misses(slews, loads, table, probes, name, request)
+            worst[group] = error
+            splits[group] = (split_1, split_2)
+            if found:
+                misses[group] = found
+                worst_probe[group] = worst_miss(found)
+                if report:
+                    report(group, slews, loads, found, worst_probe[group])
+
+        # Misses again at a quarter of the time step
+        fine_requests = {}
+        for found in misses.values():
+            for miss in found:
+                fine_requests.setdefault(miss.state, []).append((miss.slew, miss.load))
+        solver.solve_fine(fine_requests)
+        for group, found in misses.items():
+            moved = worst_move(found, {request: solver.fine_points(request) for request in requests[group]})
+            if moved:
+                raise CharacteriseError(moved_text(group, *moved))
+
+        # Refinement
+        for group, (split_1, split_2) in splits.items():
+            slews, loads = grid[group]
+            if not split_1 and not split_2:
+                settled.add(group)
+            elif round_number < PROBE_ROUNDS - 1:
+                grid[group] = (refine_index(slews, split_1), refine_index(loads, split_2))
+                refinements[group] += 1
+
+    unsettled = [group for group in grid if group not in settled]
+    if unsettled:
+        detail = "; ".join(f"worst probe of {probe_text(group, worst_probe[group])}" for group in unsettled)
+        raise CharacteriseError(f"{cell}: midpoints still off after {PROBE_ROUNDS - 1} refinements; {detail}")
+    return {group: (*grid[group], worst[group], refinements[group]) for group in grid}
+
+
 def characterise(runner, kit, corner, netlist, cell, inputs, output, function_text, grids,
                  thresholds, fo4, open_outputs=()):
     """Arcs into one output; grids: {pin: (slews, loads)} in seconds and farads. Returns CellTables or raises."""
@@ -346,85 +469,29 @@ def characterise(runner, kit, corner, netlist, cell, inputs, output, function_te
         raise CharacteriseError(f"{cell}: pins {missing} never switch {output}")
     solver = ArcSolver(runner, kit, corner, netlist, cell, inputs, output, thresholds,
                        Window(fo4, thresholds), tuple(open_outputs))
-    grid = {pin: (list(grids[pin][0]), list(grids[pin][1])) for pin in inputs}
-    worst = {pin: 0.0 for pin in inputs}
-    worst_probe = {}
-    settled = set()
-    refinements = {pin: 0 for pin in inputs}
+    requests = {pin: [(arc, index) for index, arc in enumerate(arcs_by_pin[pin])] for pin in inputs}
 
-    for round_number in range(PROBE_ROUNDS):
-        requests = {}
-        for pin in inputs:
-            if pin in settled:
-                continue
-            slews, loads = grid[pin]
-            points = [(slew, load) for slew in slews for load in loads] + probe_points(slews, loads)
-            for index, arc in enumerate(arcs_by_pin[pin]):
-                requests[(arc, index)] = points
-        if not requests:
-            break
-        solver.solve(requests)
+    def state_tables(pin, slews, loads):
+        for arc, index in requests[pin]:
+            known = solver.results[(pin, index)]
+            for name in TABLES:
+                yield ((arc, index), name, solver.table(pin, index, slews, loads, name),
+                       lambda slew, load, known=known, name=name: getattr(known[key(slew, load)], name))
 
-        # Misses and splits
-        misses, splits = {}, {}
-        for pin in inputs:
-            if pin in settled:
-                continue
-            slews, loads = grid[pin]
-            split_1, split_2, error, found = set(), set(), 0.0, []
-            for index in range(len(arcs_by_pin[pin])):
-                known = solver.results[(pin, index)]
-                for name in TABLES:
-                    table = solver.table(pin, index, slews, loads, name)
+    def moved_text(pin, miss, value):
+        arc, _ = miss.state
+        return f"{cell} {pin} when {arc.when or '1'}: {step_text(miss, value)}"
 
-                    def direct(slew, load):
-                        return getattr(known[key(slew, load)], name)
-                    found_1, found_2 = intervals_to_split(slews, loads, table, direct)
-                    split_1 |= found_1
-                    split_2 |= found_2
-                    probes = [(slew, load, direct(slew, load)) for slew, load in probe_points(slews, loads)]
-                    error = max(error, worst_error(slews, loads, table, probes))
-                    found += probe_misses(slews, loads, table, probes, name, index)
-            worst[pin] = error
-            splits[pin] = (split_1, split_2)
-            if found:
-                misses[pin] = found
-                worst_probe[pin] = worst_miss(found)
+    def probe_text(pin, miss):
+        arc, _ = miss.state
+        return f"{pin}: {miss.text(arc.when)}"
 
-        # Misses again at a quarter of the time step
-        fine_requests = {}
-        for pin, found in misses.items():
-            for miss in found:
-                fine_requests.setdefault((arcs_by_pin[pin][miss.state], miss.state), []).append(
-                    (miss.slew, miss.load))
-        solver.solve_fine(fine_requests)
-        for pin, found in misses.items():
-            fine = {index: solver.fine.get((pin, index), {}) for index in range(len(arcs_by_pin[pin]))}
-            moved = worst_move(found, fine)
-            if moved:
-                miss, value = moved
-                arc = arcs_by_pin[pin][miss.state]
-                raise CharacteriseError(f"{cell} {pin} when {arc.when or '1'}: {step_text(miss, value)}")
-
-        # Refinement
-        for pin, (split_1, split_2) in splits.items():
-            slews, loads = grid[pin]
-            if not split_1 and not split_2:
-                settled.add(pin)
-            elif round_number < PROBE_ROUNDS - 1:
-                grid[pin] = (refine_index(slews, split_1), refine_index(loads, split_2))
-                refinements[pin] += 1
-
-    unsettled = [pin for pin in inputs if pin not in settled]
-    if unsettled:
-        detail = "; ".join(f"worst probe of {pin}: "
-                           f"{worst_probe[pin].text(arcs_by_pin[pin][worst_probe[pin].state].when)}"
-                           for pin in unsettled)
-        raise CharacteriseError(f"{cell}: midpoints still off after {PROBE_ROUNDS - 1} refinements; {detail}")
+    grid = refine_grids(solver, cell, {pin: grids[pin] for pin in inputs}, requests, state_tables, moved_text,
+                        probe_text)
 
     result = CellTables(cell)
     for pin in inputs:
-        slews, loads = grid[pin]
+        slews, loads, worst, refinements = grid[pin]
         states = arcs_by_pin[pin]
         tables = {index: {name: solver.table(pin, index, slews, loads, name) for name in TABLES}
                   for index in range(len(states))}
@@ -432,7 +499,7 @@ def characterise(runner, kit, corner, netlist, cell, inputs, output, function_te
         result.pins.append(ArcTables(pin, output, slews, loads, states, tables,
                                      rise_capacitance=first.rise_capacitance,
                                      fall_capacitance=first.fall_capacitance,
-                                     worst_midpoint_pct=worst[pin], refinements=refinements[pin]))
+                                     worst_midpoint_pct=worst, refinements=refinements))
     return result
 
 

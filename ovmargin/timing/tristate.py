@@ -2,7 +2,6 @@ import itertools
 import math
 import re
 import sys
-import threading
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -13,7 +12,6 @@ from ..spice.run import parse_points
 from . import characterise as char
 from .characterise import ArcTables, CellTables, CharacteriseError, Window, key
 from .function import Arc, parse_function, three_state_pin
-from .interp import refine_index
 from .measure import SETTLED, PointResult
 from .view import fmt
 
@@ -257,33 +255,21 @@ def step_divisor(step, edge):
     return char.step_divisor(step, as_point(edge))
 
 
-class EdgeSolver:
-    """Grid points of the enable and disable edges of one three-state output."""
+class EdgeSolver(char.PointSolver):
+    """Grid points of the enable and disable edges of one three-state output; a request is
+    (kind, output rises)."""
+
+    result_type = Edge
+    step_divisor = staticmethod(step_divisor)
+    as_point = staticmethod(as_point)
 
     def __init__(self, runner, kit, corner, netlist, driver, thresholds, window, pull, capacitance, holds):
-        self.runner = runner
-        self.kit = kit
-        self.corner = corner
-        self.netlist = netlist
+        super().__init__(runner, kit, corner, netlist, thresholds, window,
+                         f"{driver.cell} {driver.output} three-state at {corner.name}")
         self.driver = driver
-        self.thresholds = thresholds
-        self.window = window
         self.pull = pull
         self.capacitance = capacitance
         self.holds = holds       # output rises -> leakage taken off the output of an enable deck
-        self.results = {}        # (kind, output rises) -> {key: Edge}
-        self.widths = {}         # (kind, output rises) -> {key: window widening it settled in}
-        self.divisors = {}       # (kind, output rises) -> {key: step divisor of its result}
-        self.fine = {}           # (kind, output rises) -> {key: Edge at a quarter of its step}
-        self.planned = 0
-        self.finished = 0
-        self.lock = threading.Lock()
-
-    def deck_finished(self):
-        with self.lock:
-            self.finished += 1
-            print(f"{self.driver.cell} {self.driver.output} three-state at {self.corner.name}: "
-                  f"{self.finished} of {self.planned} decks done", file=sys.stderr, flush=True)
 
     def entry(self, kind, slew, load, widen, divisor=1):
         """Window and largest step; the disable window also holds twice the tail's time constant."""
@@ -293,107 +279,27 @@ class EdgeSolver:
             window += widen * 2 * self.pull * total
         return window, self.window.step(slew, total, widen) / divisor
 
-    def where(self, kind, rises):
+    def timing(self, request, slew, load, widen, divisor):
+        kind, _ = request
+        return self.entry(kind, slew, load, widen, divisor)
+
+    def where(self, request):
+        kind, rises = request
         return f"{self.driver.cell} {self.driver.enable} three_state_{kind} {'rise' if rises else 'fall'}"
 
-    def run_points(self, groups):
-        """groups: {(kind, output rises): [(point, widen, step divisor)]}; returns
-        {(kind, output rises): [(point, result)]} with result an Edge, None or "unsettled"."""
-        decks, order = [], []
-        for (kind, rises), points in groups.items():
-            for start in range(0, len(points), char.CHUNK):
-                chunk = points[start:start + char.CHUNK]
-                entries = [(f"p{position}", slew, load, *self.entry(kind, slew, load, widen, divisor))
-                           for position, ((slew, load), widen, divisor) in enumerate(chunk)]
-                decks.append(edge_deck(kind, self.kit, self.corner, self.netlist, self.driver, rises,
-                                       entries, self.thresholds, self.pull, self.holds[rises]))
-                order.append((kind, rises, chunk))
-        if not decks:
-            return {}
-        self.planned += len(decks)
-        outputs = self.runner.run_all(decks, self.deck_finished)
+    def failure_text(self, points):
+        return failure_text(points)
 
-        found = {}
-        for (kind, rises, chunk), output in zip(order, outputs):
-            if isinstance(output, Exception):
-                raise CharacteriseError(f"{self.where(kind, rises)}: {output}")
-            points = parse_points(output, FIELDS[kind])
-            for position, (point, _, _) in enumerate(chunk):
-                result = read_edge(kind, points.get(f"p{position}"), self.corner.vdd, rises, self.thresholds)
-                found.setdefault((kind, rises), []).append((point, result))
-        return found
+    def deck(self, request, entries):
+        kind, rises = request
+        return edge_deck(kind, self.kit, self.corner, self.netlist, self.driver, rises, entries, self.thresholds,
+                         self.pull, self.holds[rises])
 
-    def solve(self, requests):
-        """requests: {(kind, output rises): [(slew, load)]}; fills self.results or raises."""
-        pending = {request: sorted({key(*point) for point in points}) for request, points in requests.items()}
-        solved = []
-        for attempt in range(char.WINDOW_TRIES):
-            widen = 4 ** attempt
-            groups = {}
-            for request, points in pending.items():
-                known = self.results.setdefault(request, {})
-                todo = [point for point in points if point not in known]
-                if todo:
-                    groups[request] = [(point, widen, 1) for point in todo]
-
-            failed = {}
-            for request, found in self.run_points(groups).items():
-                for point, result in found:
-                    if isinstance(result, Edge):
-                        self.results[request][point] = result
-                        self.widths.setdefault(request, {})[point] = widen
-                        self.divisors.setdefault(request, {})[point] = 1
-                        solved.append((request, point))
-                    else:
-                        failed.setdefault(request, []).append((point, result))
-            pending = {request: [point for point, _ in found] for request, found in failed.items()}
-            if not pending:
-                self.solve_short(solved)
-                return
-        (kind, rises), points = next(iter(failed.items()))
-        raise CharacteriseError(f"{self.where(kind, rises)}: after {char.WINDOW_TRIES} windows, "
-                                f"{failure_text(points)}")
-
-    def solve_short(self, solved):
-        """Points whose delay or slew came out shorter than their time step, again at a finer step."""
-        groups = {}
-        for request, point in solved:
-            kind = request[0]
-            widen = self.widths[request][point]
-            divisor = step_divisor(self.entry(kind, *point, widen)[1], self.results[request][point])
-            if divisor > 1:
-                groups.setdefault(request, []).append((point, widen, divisor))
-        for request, found in self.run_points(groups).items():
-            divisors = {point: divisor for point, _, divisor in groups[request]}
-            for (slew, load), result in found:
-                if not isinstance(result, Edge):
-                    reason = "did not settle" if result == "unsettled" else "failed to measure"
-                    raise CharacteriseError(f"{self.where(*request)}: at a time step divided by "
-                                            f"{divisors[(slew, load)]}, the point at slew {slew:.4g} s, "
-                                            f"load {load:.4g} F {reason}")
-                self.results[request][(slew, load)] = result
-                self.divisors[request][(slew, load)] = divisors[(slew, load)]
-
-    def solve_fine(self, requests):
-        """Points solved already, again at a quarter of their time step in the window they settled in."""
-        groups = {}
-        for request, points in requests.items():
-            known = self.fine.setdefault(request, {})
-            todo = sorted({key(*point) for point in points} - set(known))
-            if todo:
-                groups[request] = [(point, self.widths[request][point], char.FINE_STEP * self.divisors[request][point])
-                                   for point in todo]
-        for request, found in self.run_points(groups).items():
-            for (slew, load), result in found:
-                if not isinstance(result, Edge):
-                    reason = "did not settle" if result == "unsettled" else "failed to measure"
-                    raise CharacteriseError(f"{self.where(*request)}: at a quarter of the time step, the point at "
-                                            f"slew {slew:.4g} s, load {load:.4g} F {reason}")
-                self.fine[request][(slew, load)] = result
-
-    def fine_points(self):
-        return {request: {point: as_point(edge) for point, edge in found.items()}
-                for request, found in self.fine.items()}
+    def read(self, request, output, size):
+        kind, rises = request
+        points = parse_points(output, FIELDS[kind])
+        return [read_edge(kind, points.get(f"p{number}"), self.corner.vdd, rises, self.thresholds)
+                for number in range(size)]
 
     def value(self, kind, name, slew, load):
         found = self.results[(kind, "rise" in name)][key(slew, load)]
@@ -413,81 +319,25 @@ def probe_text(kind, miss, capacitance):
 def refine(solver, grids):
     """grids: {kind: (slews, deck loads)}; each kind's grid gains points until its midpoints hold.
     Returns {kind: (slews, loads, worst midpoint error in percent, refinements)}."""
-    grid = {kind: (list(slews), list(loads)) for kind, (slews, loads) in grids.items()}
-    worst = {kind: 0.0 for kind in grids}
-    worst_probe = {}
-    refinements = {kind: 0 for kind in grids}
-    settled = set()
-    for round_number in range(char.PROBE_ROUNDS):
-        requests = {}
-        for kind in grid:
-            if kind in settled:
-                continue
-            slews, loads = grid[kind]
-            points = [(slew, load) for slew in slews for load in loads] + char.probe_points(slews, loads)
-            for rises in (True, False):
-                requests[(kind, rises)] = points
-        if not requests:
-            break
-        solver.solve(requests)
+    driver = solver.driver
+    requests = {kind: [(kind, rises) for rises in (True, False)] for kind in grids}
 
-        # Misses and splits
-        misses, splits = {}, {}
-        for kind in grid:
-            if kind in settled:
-                continue
-            slews, loads = grid[kind]
-            split_1, split_2, error, found = set(), set(), 0.0, []
-            for name in KINDS[kind]:
-                table = solver.table(kind, name, slews, loads)
+    def tables(kind, slews, loads):
+        for name in KINDS[kind]:
+            yield ((kind, "rise" in name), name, solver.table(kind, name, slews, loads),
+                   lambda slew, load, name=name: solver.value(kind, name, slew, load))
 
-                def direct(slew, load, name=name):
-                    return solver.value(kind, name, slew, load)
-                found_1, found_2 = char.intervals_to_split(slews, loads, table, direct)
-                split_1 |= found_1
-                split_2 |= found_2
-                probes = [(slew, load, direct(slew, load)) for slew, load in char.probe_points(slews, loads)]
-                error = max(error, char.worst_error(slews, loads, table, probes))
-                found += char.probe_misses(slews, loads, table, probes, name, (kind, "rise" in name))
-            worst[kind] = error
-            splits[kind] = (split_1, split_2)
-            if found:
-                misses[kind] = found
-                worst_probe[kind] = char.worst_miss(found)
-                print(f"{solver.driver.cell} three_state_{kind} at {solver.corner.name}, grid {len(slews)} by "
-                      f"{len(loads)}: {len(found)} probes off, worst "
-                      f"{probe_text(kind, worst_probe[kind], solver.capacitance)}", file=sys.stderr, flush=True)
+    def report(kind, slews, loads, found, worst):
+        print(f"{driver.cell} three_state_{kind} at {solver.corner.name}, grid {len(slews)} by {len(loads)}: "
+              f"{len(found)} probes off, worst {probe_text(kind, worst, solver.capacitance)}",
+              file=sys.stderr, flush=True)
 
-        # Misses again at a quarter of the time step
-        fine_requests = {}
-        for found in misses.values():
-            for miss in found:
-                fine_requests.setdefault(miss.state, []).append((miss.slew, miss.load))
-        solver.solve_fine(fine_requests)
-        for kind, found in misses.items():
-            moved = char.worst_move(found, solver.fine_points())
-            if moved:
-                miss, value = moved
-                shown = replace(miss, load=miss.load + solver.capacitance)
-                raise CharacteriseError(f"{solver.driver.cell} {solver.driver.enable} three_state_{kind}: "
-                                        f"{char.step_text(shown, value)}")
+    def moved_text(kind, miss, value):
+        shown = replace(miss, load=miss.load + solver.capacitance)
+        return f"{driver.cell} {driver.enable} three_state_{kind}: {char.step_text(shown, value)}"
 
-        # Refinement
-        for kind, (split_1, split_2) in splits.items():
-            slews, loads = grid[kind]
-            if not split_1 and not split_2:
-                settled.add(kind)
-            elif round_number < char.PROBE_ROUNDS - 1:
-                grid[kind] = (refine_index(slews, split_1), refine_index(loads, split_2))
-                refinements[kind] += 1
-
-    unsettled = [kind for kind in grid if kind not in settled]
-    if unsettled:
-        detail = "; ".join(f"worst probe of {probe_text(kind, worst_probe[kind], solver.capacitance)}"
-                           for kind in unsettled)
-        raise CharacteriseError(f"{solver.driver.cell}: midpoints still off after {char.PROBE_ROUNDS - 1} "
-                                f"refinements; {detail}")
-    return {kind: (*grid[kind], worst[kind], refinements[kind]) for kind in grid}
+    return char.refine_grids(solver, driver.cell, grids, requests, tables, moved_text,
+                             lambda kind, miss: probe_text(kind, miss, solver.capacitance), report)
 
 
 # OUTPUT CAPACITANCE
