@@ -2,7 +2,7 @@
 
 The views in `lib/` were built with `make KIT=... CORNER=... views lib`, each run pinned to two or three cores with `taskset`, and judged by `signoff run` on the committed files of each configuration (`signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml`). Where a corner gained a cell, the cell files already committed there were copied into the build folder and merged again with the new one. The figures below are from those runs on 2026-12-20. The asap7 run ended SIGNOFF PASS. The sky130 and IHP runs with `--only liberty,logic,arcs,reference` failed only items on the pending list (sky130) or none (IHP).
 
-The headers of the 52 files in `lib/` were rewritten without simulation by `taskset -c 7 .venv/bin/python tools/reheader.py`, which gives each cell file the header that `ovmargin cell` writes now (no kit comments, ASAP7 input and output levels at the corner's supply, SIMPLE's `default_max_transition` for NAND2xp33 and NOR2xp33) and merges each view again from its cell files. A rebuild from an empty cache of sky130_fd_sc_hd__nand2_1, INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt_025C_0v40 on one core gave files equal byte for byte to the rewritten ones. The ASAP7 views were then built again at every corner with the start-up file's `abstol` of 10 pA. The cells built at new corners were written by the new header code. sky130_fd_sc_hd__buf_1 at tt_025C_0v30, rebuilt from an empty cache with the finer step for short delays, equals its committed file byte for byte. sky130_fd_sc_hd__a2bb2o_1 at tt_025C_0v30 was not rebuilt, so its tables are from the code before the DC-level settle rule, the quarter-step rerun and the finer step.
+The headers of the 52 files in `lib/` were rewritten without simulation by `taskset -c 7 .venv/bin/python tools/reheader.py`, which gives each cell file the header that `ovmargin cell` writes now (no kit comments, ASAP7 input and output levels at the corner's supply, SIMPLE's `default_max_transition` for NAND2xp33 and NOR2xp33) and merges each view again from its cell files. A rebuild from an empty cache of sky130_fd_sc_hd__nand2_1, INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt_025C_0v40 on one core gave files equal byte for byte to the rewritten ones. The ASAP7 views were then built again at every corner with the start-up file's `abstol` of 10 pA. The cells built at new corners were written by the new header code. sky130_fd_sc_hd__buf_1 at tt_025C_0v30, rebuilt from an empty cache with the finer step for short delays, equals its committed file byte for byte. sky130_fd_sc_hd__a2bb2o_1 at tt_025C_0v30 was rebuilt with the DC-level settle rule, the quarter-step rerun and the finer step (`make KIT=sky130hd CORNER=tt_025C_0v30 views` on two cores, 359 decks simulated and none taken from the cache). Its cell file equals the committed one byte for byte, so none of those rules moved a value of that cell. The headers were then rewritten once more by `taskset -c 0,1 .venv/bin/python tools/reheader.py` when the kit's `date` and `revision` were dropped from them, and that run changed no other line.
 
 ## Sign-off
 
@@ -31,9 +31,9 @@ Against the kits' own tables, the sky130 cell furthest off is fa_1 (20.4% median
 | --- | --- | --- | --- |
 | sky130hd | tt_025C_0v30 | inv_1 | cell_fall at slew 1.567 ms and load 1.074 fF, near where the delay crosses zero, moves from -9.51 ns by 0.242 ns (2.54%) at a quarter of a step already divided by 64, over its bound of 2.5%; 360 decks |
 | sky130hd | tt_025C_0v30 | nand2_1 | still off after five refinements (428 decks); the worst probe, B cell_fall when A at slew 3.162 ms and load 3.399 fF, is 199.6 ns direct against 105.0 ns interpolated (47.4%) |
-| sky130hd | tt_025C_0v30 | nor2_1 | stopped at 374 of 735 planned decks, with refinement still growing |
-| sky130hd | tt_025C_0v30 | mux2i_2 | stopped at 168 of 302 planned decks; every point so far settled against its DC level |
-| sky130hd | tt_025C_0v30 | fa_1 | not run |
+| sky130hd | tt_025C_0v30 | nor2_1 | A cell_fall when B is low, at slew 2.247 ms and load 2.281 fF, near where the delay crosses zero, moves from -2.894 ns by 0.157 ns (5.42%) at a quarter of the time step, over its bound of 2.5%; 740 decks |
+| sky130hd | tt_025C_0v30 | mux2i_2 | stopped at 1262 of 2948 planned decks, as refinement more than doubled the planned decks each round (302, 580, 1220, 2948); every point so far settled against its DC level and no probe had moved past its bound at a quarter step |
+| sky130hd | tt_025C_0v30 | fa_1 | stopped in the SUM arcs at 688 of 689 planned decks, after the COUT arcs had come through refinement in 219 decks; no probe had moved past its bound at a quarter step |
 | sky130hd | tt_025C_0v50 | ebufn_4 | three_state_disable cell_fall, which crosses zero inside the slew index, moves from 43.16 ns to 44.44 ns at a quarter of the time step (2.97%) at slew 1.464 us and 5.595 fF; 68 decks |
 | sky130hd | tt_025C_0v40 | ebufn_4 | the same arc moves from 130.6 ns to 125.5 ns (3.93%) at slew 24.4 us and 7.794 fF; 64 decks |
 | sky130hd | tt_025C_0v30 | ebufn_4 | A to Z fall_transition moves from 517.2 us to 500.8 us (3.18%) at slew 2.394 ms and 151.7 fF; the three-state arcs run alone also miss |
@@ -47,7 +47,7 @@ These cells are left out of their views and stand in `signoff/pending`. ebufn_4 
 | sky130hd | tt_025C_1v80 | 58.6 ps | 1 | 84, 84, 140, 23, 8, 37, 39 |
 | sky130hd | tt_025C_0v50 | 753 ns | 1.29e4 | 72, 128, 172, 42, 11, 50, 63 |
 | sky130hd | tt_025C_0v40 | 8.80 us | 1.50e5 | 96, 138, 225, 46, 13, 66, 75 |
-| sky130hd | tt_025C_0v30 | 130 us | 2.23e6 | 327, 25 |
+| sky130hd | tt_025C_0v30 | 130 us | 2.23e6 | 359, 25 |
 | ihp-sg13g2 | tt_025C_1v20 | 46.6 ps | 1 | 137, 52, 26, 11, 50, 40 |
 | ihp-sg13g2 | tt_025C_0v50 | 1.35 ns | 28.9 | 154, 75, 29, 14, 46, 49 |
 | ihp-sg13g2 | tt_025C_0v40 | 8.72 ns | 187 | 135, 64, 37, 12, 49, 47 |
@@ -57,4 +57,4 @@ These cells are left out of their views and stand in `signoff/pending`. ebufn_4 
 | asap7 | tt_025C_0v40 | 48.1 ps | 4.17 | 10, 14, 12, 5 |
 | asap7 | tt_025C_0v30 | 272 ps | 23.6 | 21, 20, 14, 7 |
 
-In the builds before this round, refinement grew the kit's 7 by 7 grids to between 7 by 7 (a2bb2o_1 A1_N at 0.4 V) and 23 by 15 (sg13g2_a21oi_2 B1 at 1.2 V). The counts include decks taken from the cache of interrupted runs of the same decks. The rows of sky130 at 1.8 V, IHP at 1.2 and 0.4 V, and the sky130 cells other than fa_1 at 0.5 and 0.4 V, are from the builds before this round. The sky130 misses at 0.3 V took 360 decks (inv_1) and 428 (nand2_1) before they were left out.
+In the builds before this round, refinement grew the kit's 7 by 7 grids to between 7 by 7 (a2bb2o_1 A1_N at 0.4 V) and 23 by 15 (sg13g2_a21oi_2 B1 at 1.2 V). The counts include decks taken from the cache of interrupted runs of the same decks. The rows of sky130 at 1.8 V, IHP at 1.2 and 0.4 V, and the sky130 cells other than fa_1 at 0.5 and 0.4 V, are from the builds before this round. The sky130 misses at 0.3 V took 360 decks (inv_1), 428 (nand2_1) and 740 (nor2_1) before they were left out.
