@@ -459,3 +459,36 @@ def test_finer_run_that_fails_to_measure_fails():
     with pytest.raises(char.CharacteriseError, match=r"A when 1: at a time step divided by 16, the point at "
                                                      r"slew \S+ s, load \S+ F failed to measure$"):
         run_slow(ShortRerunFails(lambda slew, load: 1e-9 + 2e3 * load, 0.1))
+
+
+# DECK LIMIT
+
+def test_cell_that_fits_the_deck_limit_exactly_is_built(monkeypatch):
+    plain, runner = run(curve)
+    monkeypatch.setattr(char, "DECK_LIMIT", runner.decks)
+    arc, _ = run(curve)
+    assert (arc.slews, arc.loads) == (plain.slews, plain.loads)
+
+
+def test_deck_past_the_limit_leaves_the_cell_out_with_the_worst_probe_so_far(monkeypatch):
+    _, runner = run(curve)
+    monkeypatch.setattr(char, "DECK_LIMIT", runner.decks - 1)
+    with pytest.raises(char.CharacteriseError) as caught:
+        run(curve)
+    found = re.fullmatch(r"sky130_fd_sc_hd__inv_1: the decks planned would pass the limit of (\d+) \((\d+) planned, "
+                         r"1 more asked\) in probe round (\d+); worst probe of A: (\w+) when 1 at slew (\S+) s, "
+                         r"load \S+ F: direct (\S+) s, interpolated (\S+) s, off by \S+ s \(\S+%\) "
+                         r"against a bound of (\S+) s \(2.5%\)", str(caught.value))
+    assert found, str(caught.value)
+    limit, planned, round_number = map(int, found.group(1, 2, 3))
+    assert (limit, planned) == (runner.decks - 1, runner.decks - 1) and round_number > 1
+    direct, interpolated, bound = map(float, found.group(6, 7, 8))
+    assert abs(interpolated - direct) > bound
+
+
+def test_deck_limit_before_the_first_probe_round_ends_says_so(monkeypatch):
+    monkeypatch.setattr(char, "DECK_LIMIT", 0)
+    with pytest.raises(char.CharacteriseError, match=r"^sky130_fd_sc_hd__inv_1: the decks planned would pass the "
+                                                     r"limit of 0 \(0 planned, 1 more asked\) in probe round 1; "
+                                                     r"no probe round had ended$"):
+        run(curve)

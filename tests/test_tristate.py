@@ -11,7 +11,7 @@ from ovmargin import kits, liberty
 from ovmargin.spice import deck as spice_deck
 from ovmargin.spice.deck import number
 from ovmargin.spice.run import Runner, parse_points
-from ovmargin.timing import tristate
+from ovmargin.timing import characterise as char, tristate
 from ovmargin.timing.characterise import STEP_FLOOR, ArcTables, CellTables, CharacteriseError, Window, key
 from ovmargin.timing.function import Arc, three_state_pin
 from ovmargin.timing.measure import Thresholds
@@ -743,6 +743,15 @@ def test_grid_that_never_settles_names_its_worst_probe(monkeypatch):
                                                 r"three_state_enable cell_rise at slew \S+ s, load 5\.7e-15 F: "
                                                 r"direct 1e-10 s, interpolated \S+ s, off by \S+ s \(\S+%\) "
                                                 r"against a bound of 2\.5e-12 s$"):
+        run_cell(JumpRunner(), monkeypatch)
+
+
+def test_deck_limit_names_the_worst_three_state_probe_so_far(monkeypatch):
+    monkeypatch.setattr(char, "DECK_LIMIT", 8)
+    with pytest.raises(CharacteriseError, match=r"ebufn_4: the decks planned would pass the limit of 8 \(8 planned, "
+                                                r"\d+ more asked\) in probe round 2; worst probe of three_state_enable "
+                                                r"cell_rise at slew \S+ s, load \S+ F: direct \S+ s, interpolated "
+                                                r"\S+ s, off by \S+ s \(\S+%\) against a bound of \S+ s$"):
         run_cell(JumpRunner(), monkeypatch)
 
 

@@ -19,8 +19,17 @@ FINE_STEP = 4            # a probe that misses is run again with its time step d
 STEP_FLOOR = ABS_TOL / REL_TOL   # under this delay the bound is the absolute floor
 STEP_DIVISORS = (4, 16, 64)      # finer steps for a point whose delay or slew is shorter than its step
 
+# Near a delay that crosses zero at 0.3 V the grids more than double each round (sky130 mux2i_2:
+# 302, 580, 1220, 2948 decks), so a solver stops at this count and its cell is left out with the
+# worst probe so far. Cached decks count too, so a resumed build stops at the same place.
+DECK_LIMIT = 800
+
 
 class CharacteriseError(Exception):
+    pass
+
+
+class DeckLimit(CharacteriseError):
     pass
 
 
@@ -140,6 +149,9 @@ class PointSolver:
                 order.append((request, chunk))
         if not decks:
             return {}
+        if self.planned + len(decks) > DECK_LIMIT:
+            raise DeckLimit(f"the decks planned would pass the limit of {DECK_LIMIT} "
+                            f"({self.planned} planned, {len(decks)} more asked)")
         self.planned += len(decks)
         outputs = self.runner.run_all(decks, self.deck_finished)
 
@@ -398,6 +410,17 @@ def refine_grids(solver, cell, grids, requests, tables, moved_text, probe_text, 
     settled = set()
     refinements = {group: 0 for group in grid}
 
+    def spend(run, round_requests, round_number):
+        """One of the solver's runs; at the deck limit the worst probe of every unsettled group so far
+        is the reason."""
+        try:
+            run(round_requests)
+        except DeckLimit as limit:
+            found = [f"worst probe of {probe_text(group, worst_probe[group])}" for group in grid
+                     if group not in settled and group in worst_probe]
+            raise CharacteriseError(f"{cell}: {limit} in probe round {round_number + 1}; "
+                                    + ("; ".join(found) or "no probe round had ended")) from None
+
     for round_number in range(PROBE_ROUNDS):
         round_requests = {}
         for group in grid:
@@ -409,7 +432,7 @@ def refine_grids(solver, cell, grids, requests, tables, moved_text, probe_text, 
                 round_requests[request] = points
         if not round_requests:
             break
-        solver.solve(round_requests)
+        spend(solver.solve, round_requests, round_number)
 
         # Misses and splits
         misses, splits = {}, {}
@@ -438,7 +461,7 @@ def refine_grids(solver, cell, grids, requests, tables, moved_text, probe_text, 
         for found in misses.values():
             for miss in found:
                 fine_requests.setdefault(miss.state, []).append((miss.slew, miss.load))
-        solver.solve_fine(fine_requests)
+        spend(solver.solve_fine, fine_requests, round_number)
         for group, found in misses.items():
             moved = worst_move(found, {request: solver.fine_points(request) for request in requests[group]})
             if moved:
