@@ -19,9 +19,9 @@ FINE_STEP = 4            # a probe that misses is run again with its time step d
 STEP_FLOOR = ABS_TOL / REL_TOL   # under this delay the bound is the absolute floor
 STEP_DIVISORS = (4, 16, 64)      # finer steps for a point whose delay or slew is shorter than its step
 
-# Near a delay that crosses zero at 0.3 V the grids more than double each round (sky130 mux2i_2:
-# 302, 580, 1220, 2948 decks), so a solver stops at this count and its cell is left out with the
-# worst probe so far. Cached decks count too, so a resumed build stops at the same place.
+# Near a delay that crosses zero at 0.3 V the decks of a round about double from one round to the
+# next, so a solver stops at this count and its cell is left out with the worst probe so far.
+# Cached decks count too, so a resumed build stops at the same place.
 DECK_LIMIT = 800
 
 

@@ -32,7 +32,7 @@ Against the kits' own tables, the sky130 cell furthest off is fa_1 (20.4% median
 | sky130hd | tt_025C_0v30 | inv_1 | cell_fall at slew 1.567 ms and load 1.074 fF, near where the delay crosses zero, moves from -9.51 ns by 0.242 ns (2.54%) at a quarter of a step already divided by 64, over its bound of 2.5%; 360 decks |
 | sky130hd | tt_025C_0v30 | nand2_1 | still off after five refinements (428 decks); the worst probe, B cell_fall when A at slew 3.162 ms and load 3.399 fF, is 199.6 ns direct against 105.0 ns interpolated (47.4%) |
 | sky130hd | tt_025C_0v30 | nor2_1 | A cell_fall when B is low, at slew 2.247 ms and load 2.281 fF, near where the delay crosses zero, moves from -2.894 ns by 0.157 ns (5.42%) at a quarter of the time step, over its bound of 2.5%; 740 decks |
-| sky130hd | tt_025C_0v30 | mux2i_2 | stopped at 1262 of 2948 planned decks, as refinement more than doubled the planned decks each round (302, 580, 1220, 2948); every point so far settled against its DC level and no probe had moved past its bound at a quarter step |
+| sky130hd | tt_025C_0v30 | mux2i_2 | stopped at the deck count of 800, with 592 decks planned by the end of its fourth round and 628 more asked for in its fifth; the worst probe, A0 cell_fall when A1&!S at slew 2.158 ms and load 9.348 fF, is -79.83 ns direct against -618.5 ns interpolated (675% of the direct value), and A1 and S miss by 275% and 102%, each at a negative cell_fall near 2 ms slew |
 | sky130hd | tt_025C_0v30 | fa_1 | stopped in the SUM arcs at 688 of 689 planned decks, after the COUT arcs had come through refinement in 219 decks; no probe had moved past its bound at a quarter step |
 | sky130hd | tt_025C_0v50 | ebufn_4 | three_state_disable cell_fall, which crosses zero inside the slew index, moves from 43.16 ns to 44.44 ns at a quarter of the time step (2.97%) at slew 1.464 us and 5.595 fF; 68 decks |
 | sky130hd | tt_025C_0v40 | ebufn_4 | the same arc moves from 130.6 ns to 125.5 ns (3.93%) at slew 24.4 us and 7.794 fF; 64 decks |
