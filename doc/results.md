@@ -33,12 +33,12 @@ Against the kits' own tables, the sky130 cell furthest off is fa_1 (20.4% median
 | sky130hd | tt_025C_0v30 | nand2_1 | still off after five refinements (428 decks); the worst probe, B cell_fall when A at slew 3.162 ms and load 3.399 fF, is 199.6 ns direct against 105.0 ns interpolated (47.4%) |
 | sky130hd | tt_025C_0v30 | nor2_1 | A cell_fall when B is low, at slew 2.247 ms and load 2.281 fF, near where the delay crosses zero, moves from -2.894 ns by 0.157 ns (5.42%) at a quarter of the time step, over its bound of 2.5%; 740 decks |
 | sky130hd | tt_025C_0v30 | mux2i_2 | stopped at the deck count of 800, with 592 decks planned by the end of its fourth round and 628 more asked for in its fifth; the worst probe, A0 cell_fall when A1&!S at slew 2.158 ms and load 9.348 fF, is -79.83 ns direct against -618.5 ns interpolated (675% of the direct value), and A1 and S miss by 275% and 102%, each at a negative cell_fall near 2 ms slew |
-| sky130hd | tt_025C_0v30 | fa_1 | stopped in the SUM arcs at 688 of 689 planned decks, after the COUT arcs had come through refinement in 219 decks; no probe had moved past its bound at a quarter step |
+| sky130hd | tt_025C_0v30 | fa_1 | the COUT arcs came through refinement in 219 decks, and the SUM arcs of CIN were still off after five refinements (763 decks); the worst probe, CIN to SUM cell_rise when !A&!B at slew 3.192 ms and load 0.5501 fF, is -69.61 ns direct against -148.4 ns interpolated (113%) |
 | sky130hd | tt_025C_0v50 | ebufn_4 | three_state_disable cell_fall, which crosses zero inside the slew index, moves from 43.16 ns to 44.44 ns at a quarter of the time step (2.97%) at slew 1.464 us and 5.595 fF; 68 decks |
 | sky130hd | tt_025C_0v40 | ebufn_4 | the same arc moves from 130.6 ns to 125.5 ns (3.93%) at slew 24.4 us and 7.794 fF; 64 decks |
 | sky130hd | tt_025C_0v30 | ebufn_4 | A to Z fall_transition moves from 517.2 us to 500.8 us (3.18%) at slew 2.394 ms and 151.7 fF; the three-state arcs run alone also miss |
 
-These cells are left out of their views and stand in `signoff/pending`. ebufn_4 at tt_025C_1v80 is built and left out by a row whose reason starts with 'tool:'. At 0.3 V the inverting sky130 cells switch well below the delay threshold, so their cell_fall tables cross zero at slow slews. There the refinement bound of 2.5% of the direct value shrinks toward the 1 ps floor, and both the grid and the time step would have to become ever finer near the zero line. The finer step for short delays brought inv_1's first miss, a 3.9% move at a quarter step at 2.394 ms slew, within its bound, and the arc then failed nearer the zero line.
+These cells are left out of their views and stand in `signoff/pending`. ebufn_4 at tt_025C_1v80 is built and left out by a row whose reason starts with 'tool:'. At 0.3 V the inverting sky130 cells switch well below the delay threshold, so their cell_fall tables cross zero at slow slews. There the refinement bound of 2.5% of the direct value shrinks toward the 1 ps floor, and both the grid and the time step would have to become ever finer near the zero line. The finer step for short delays brought inv_1's first miss, a 3.9% move at a quarter step at 2.394 ms slew, within its bound, and the arc then failed nearer the zero line. mux2i_2 and fa_1 at tt_025C_0v30 were built on 2026-12-21 from an empty cache, with the deck count of 800 in force (`make PYTHON=.venv/bin/python KIT=sky130hd CORNER=tt_025C_0v30 build/sky130hd/tt_025C_0v30/cells/CELL.done` on four to eight cores). Every worst probe of both cells is a negative delay at a slew between 1.8 and 3.2 ms.
 
 ## Cost
 
@@ -57,4 +57,4 @@ These cells are left out of their views and stand in `signoff/pending`. ebufn_4 
 | asap7 | tt_025C_0v40 | 48.1 ps | 4.17 | 10, 14, 12, 5 |
 | asap7 | tt_025C_0v30 | 272 ps | 23.6 | 21, 20, 14, 7 |
 
-In the builds before this round, refinement grew the kit's 7 by 7 grids to between 7 by 7 (a2bb2o_1 A1_N at 0.4 V) and 23 by 15 (sg13g2_a21oi_2 B1 at 1.2 V). The counts include decks taken from the cache of interrupted runs of the same decks. The rows of sky130 at 1.8 V, IHP at 1.2 and 0.4 V, and the sky130 cells other than fa_1 at 0.5 and 0.4 V, are from the builds before this round. The sky130 misses at 0.3 V took 360 decks (inv_1), 428 (nand2_1) and 740 (nor2_1) before they were left out.
+In the builds before this round, refinement grew the kit's 7 by 7 grids to between 7 by 7 (a2bb2o_1 A1_N at 0.4 V) and 23 by 15 (sg13g2_a21oi_2 B1 at 1.2 V). The counts include decks taken from the cache of interrupted runs of the same decks. The rows of sky130 at 1.8 V, IHP at 1.2 and 0.4 V, and the sky130 cells other than fa_1 at 0.5 and 0.4 V, are from the builds before this round. The sky130 misses at 0.3 V took 360 decks (inv_1), 428 (nand2_1), 740 (nor2_1), 592 (mux2i_2, stopped at the deck count) and 982 (fa_1, 219 for COUT and 763 for SUM) before they were left out.
