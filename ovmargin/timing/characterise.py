@@ -410,16 +410,18 @@ def refine_grids(solver, cell, grids, requests, tables, moved_text, probe_text, 
     settled = set()
     refinements = {group: 0 for group in grid}
 
+    def worst_probes(groups):
+        return "; ".join(f"worst probe of {probe_text(group, worst_probe[group])}" for group in groups)
+
     def spend(run, round_requests, round_number):
         """One of the solver's runs; at the deck limit the worst probe of every unsettled group so far
         is the reason."""
         try:
             run(round_requests)
         except DeckLimit as limit:
-            found = [f"worst probe of {probe_text(group, worst_probe[group])}" for group in grid
-                     if group not in settled and group in worst_probe]
+            found = [group for group in grid if group not in settled and group in worst_probe]
             raise CharacteriseError(f"{cell}: {limit} in probe round {round_number + 1}; "
-                                    + ("; ".join(found) or "no probe round had ended")) from None
+                                    + (worst_probes(found) or "no probe round had ended")) from None
 
     for round_number in range(PROBE_ROUNDS):
         round_requests = {}
@@ -478,8 +480,8 @@ def refine_grids(solver, cell, grids, requests, tables, moved_text, probe_text, 
 
     unsettled = [group for group in grid if group not in settled]
     if unsettled:
-        detail = "; ".join(f"worst probe of {probe_text(group, worst_probe[group])}" for group in unsettled)
-        raise CharacteriseError(f"{cell}: midpoints still off after {PROBE_ROUNDS - 1} refinements; {detail}")
+        raise CharacteriseError(f"{cell}: midpoints still off after {PROBE_ROUNDS - 1} refinements; "
+                                f"{worst_probes(unsettled)}")
     return {group: (*grid[group], worst[group], refinements[group]) for group in grid}
 
 

@@ -57,7 +57,7 @@ The enable deck starts the output at the rail opposite to the driven value, and 
 
 Each arc starts from the kit's own index values for that table. The load index keeps the kit's physical values at every corner, with one input pin of the kit's inverter added below it where the kit's axis starts higher. At the ultra-low-voltage corners only the slew index is scaled, by the ratio of the FO4 delay at the corner to the FO4 delay at the nominal corner. The FO4 deck (`fo4.sp`) drives the kit's inverter through a like inverter into four more, over decade windows from 100 ps to 10 ms, and takes the narrowest window in which the output settles and the delay is under a tenth of the window. The input ramp is a hundredth of the window. On ASAP7 it is capped at 10 ps (`fo4_ramp_max`), because the extracted nodes hold charges near 1e-17 C, far below ngspice's default `chgtol`, so the step is not shortened at the shaping inverter's edge and a slow ramp ends in "Timestep too small" in every window from 100 ns up at 0.7 V.
 
-Refinement probes every midpoint of each axis along every grid line of the other, and the centre of every grid cell. An interval is split where a probe of any table of any side state differs from bilinear interpolation by more than 2.5% of the direct value and more than 1 ps, which is half of the bound that `signoff` checks between grid points. A probe that misses is run again at a quarter of its time step, in the window it settled in. If a value that missed moves by more than its bound, the arc is left out at once with that probe as the reason, because the grid cannot be refined below the error of the simulation itself. Otherwise the first value stands and refinement goes on. At tt_025C_0v30 the cell_fall of sky130_fd_sc_hd__inv_1 at 2.394 ms slew and 2.032 fF moved from 162.3 ns to 156.0 ns at a quarter of the step, by 3.9% against a bound of 2.5%, and left the cell out (`make KIT=sky130hd CORNER=tt_025C_0v30 views`). The interpolated value at that probe was -151.8 ns. Probing runs up to six times, with up to five refinements between. An arc still off after that, or any point that fails to run, measure or settle, leaves its cell out of the view with the reason in `build/KIT/CORNER/cells/CELL.missing`. The decks of one output are also counted, cached ones included, and the solver stops before a batch of decks that would take it past 800. Its cell is then left out in the same way. Near a delay that crosses zero at 0.3 V the decks of a round about double from one round to the next, so without that count one cell could run for many hours. sky130_fd_sc_hd__mux2i_2 at tt_025C_0v30 had planned 46, 130, 316 and 592 decks by the ends of its first four rounds, and the first batch of its fifth round asked for 628 more (`make KIT=sky130hd CORNER=tt_025C_0v30 views`, 2026-12-21). No cell in `lib/` took more than 359 decks in the cost table of the results, and the largest count of a cell left out by a probe was 740 (sky130_fd_sc_hd__nor2_1 at tt_025C_0v30). The reason for a miss, and for a solver stopped at its deck count, names the probe furthest past its bound among the last probes read, with its slew, load, direct and interpolated values and the bound, in seconds and in percent of the direct value. The reason for points that did not settle counts them apart from those that failed to measure, each with its first point.
+Refinement probes every midpoint of each axis along every grid line of the other, and the centre of every grid cell. An interval is split where a probe of any table of any side state differs from bilinear interpolation by more than 2.5% of the direct value and more than 1 ps, which is half of the bound that `signoff` checks between grid points. A probe that misses is run again at a quarter of its time step, in the window it settled in. If a value that missed moves by more than its bound, the arc is left out at once with that probe as the reason, because the grid cannot be refined below the error of the simulation itself. Otherwise the first value stands and refinement goes on. At tt_025C_0v30 the cell_fall of sky130_fd_sc_hd__inv_1 at 2.394 ms slew and 2.032 fF moved from 162.3 ns to 156.0 ns at a quarter of the step, by 3.9% against a bound of 2.5%, and left the cell out (`make KIT=sky130hd CORNER=tt_025C_0v30 views`). The interpolated value at that probe was -151.8 ns. Probing runs up to six times, with up to five refinements between. An arc still off after that, or any point that fails to run, measure or settle, leaves its cell out of the view with the reason in `build/KIT/CORNER/cells/CELL.missing`. The decks of one output are also counted, cached ones included, and the solver stops before a batch of decks that would take it past 800. Its cell is then left out in the same way. Near a delay that crosses zero at 0.3 V the decks of a round about double from one round to the next, so without that count one cell could run for many hours. sky130_fd_sc_hd__mux2i_2 at tt_025C_0v30 had planned 46, 130, 316 and 592 decks by the ends of its first four rounds, and the first batch of its fifth round asked for 628 more (`make KIT=sky130hd CORNER=tt_025C_0v30 build/sky130hd/tt_025C_0v30/cells/sky130_fd_sc_hd__mux2i_2.done`, 2026-12-21). No cell in `lib/` took more than 359 decks in the cost table of the results, and the largest count of a cell left out by a probe was 740 (sky130_fd_sc_hd__nor2_1 at tt_025C_0v30). The reason for a miss, and for a solver stopped at its deck count, names the probe furthest past its bound among the last probes read, with its slew, load, direct and interpolated values and the bound, in seconds and in percent of the direct value. The reason for points that did not settle counts them apart from those that failed to measure, each with its first point.
 
 Delays are kept signed. A cell whose switching point lies well below the delay threshold, such as inv_1 at 0.3 V, takes its output through the threshold before a slow input gets there, so part of its cell_fall table is negative. Near the line where such a delay crosses zero only the 1 ps floor bounds a probe, which is why a probe that misses is checked against its own run at a finer step.
 
