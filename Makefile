@@ -7,6 +7,10 @@ CELLS_sky130hd = sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc
 CELLS_ihp-sg13g2 = sg13g2_a21oi_2 sg13g2_xor2_1 sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_nor2_1
 CELLS_asap7 = NAND2xp33_ASAP7_75t_R NOR2xp33_ASAP7_75t_R INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R
 CELLS ?= $(CELLS_$(KIT))
+NOISE_CELLS_sky130hd = $(CELLS_sky130hd) sky130_fd_sc_hd__ebufn_4
+NOISE_CELLS_ihp-sg13g2 = $(CELLS_ihp-sg13g2)
+NOISE_CELLS_asap7 = $(CELLS_asap7)
+NOISE_CELLS ?= $(NOISE_CELLS_$(KIT))
 
 BUILD = build/$(KIT)/$(CORNER)
 KITLIB = build/$(KIT)/kit.lib
@@ -15,14 +19,15 @@ LIBDIR = lib/$(KIT)/$(CORNER)
 
 # CI sample; each kit's counts are its simulated decks, then points (derived in doc/ci.md)
 SAMPLE_KITS = sky130hd ihp-sg13g2 asap7
-SAMPLE_COUNTS_sky130hd = 85 3100
+SAMPLE_COUNTS_sky130hd = 88 3140
 SAMPLE_COUNTS_ihp-sg13g2 = 36 1220
 SAMPLE_COUNTS_asap7 = 18 540
 SAMPLE_STEPS = $(MAKE) KIT=sky130hd CORNER=tt_025C_0v40 CELLS=sky130_fd_sc_hd__nand2_1 views && \
+    $(MAKE) KIT=sky130hd CORNER=tt_025C_0v40 LOOP_ARC=sky130_fd_sc_hd__nand2_1:A loop-sample && \
     $(MAKE) KIT=ihp-sg13g2 CORNER=tt_025C_1v20 CELLS=sg13g2_inv_1 views && \
     $(MAKE) KIT=asap7 CORNER=tt_025C_0v40 CELLS=INVx1_ASAP7_75t_R views
 
-.PHONY: views lib test sample check ci clean roundtrip
+.PHONY: views lib noise-dc loop-sample test sample check ci clean roundtrip
 
 views: $(VIEW)
 
@@ -39,6 +44,24 @@ $(BUILD)/cells/%.done: $(KITLIB) $(BUILD)/fo4.json
 
 $(VIEW): $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell).done)
 	$(OVM) view --build $(BUILD) --out $@ $(CELLS)
+
+# Transfer curves need no timing view, so they run for every cell, its view built or not.
+$(BUILD)/noise/%.done: $(KITLIB)
+	$(OVM) transfer --kit $(KIT) --corner $(CORNER) --cell $* --kit-lib $(KITLIB) --build $(BUILD)
+	touch $@
+
+# The closed-loop check of the largest square runs at 0.4 V, where each kit's FO4 sets its time scale.
+LOOP_CORNERS = tt_025C_0v40
+LOOP = $(filter $(CORNER),$(LOOP_CORNERS))
+
+noise-dc: $(foreach cell,$(NOISE_CELLS),$(BUILD)/noise/$(cell).done) $(if $(LOOP),$(BUILD)/fo4.json)
+	$(OVM) benchmark --kit $(KIT) --corner $(CORNER) --build $(BUILD)
+	$(if $(LOOP),$(OVM) loopcheck --kit $(KIT) --corner $(CORNER) --build $(BUILD))
+
+# The sample's transfer deck and the closed-loop check of one arc, an accuracy gate
+LOOP_ARC = sky130_fd_sc_hd__nand2_1:A
+loop-sample: $(BUILD)/noise/$(firstword $(subst :, ,$(LOOP_ARC))).done $(BUILD)/fo4.json
+	$(OVM) loopcheck --kit $(KIT) --corner $(CORNER) --build $(BUILD) --arc $(LOOP_ARC) --no-benchmark
 
 lib: views
 	mkdir -p $(LIBDIR)/cells

@@ -29,12 +29,12 @@ First review
      - ebufn_4's enable pin was treated as an ordinary arc, and its floating output was read as a logic level.
      - high
      - Enable and disable arcs get their own decks, and a transfer curve that misses its rail by more than 10% of VDD is refused.
-     - Not built. The tri-state decks (``ovmargin:timing:tristate``) and the transfer curves (``ovmargin:noise:transfer-curves``) carry it.
+     - ``tests/test_transfer.py`` sweeps TE_B of ebufn_4 at 1.8 V with A high (1.80 V to a floating 1.34 V) and shows the curve refused as not a logic transfer, and shows that the transfer deck sweeps A with TE_B low and gives TE_B no curve, with the reason. ``tests/test_curves.py`` refuses curves 10.1% short of either rail and keeps curves 9.9% short. The tri-state decks are ``ovmargin:timing:tristate``.
    * - R4
      - One rotation for every arc made the largest square of a rising curve wrong with no error.
      - high
      - The rotation follows the arc's sense, and a loop check runs on one non-inverting arc per kit.
-     - Not built. The transfer-curve part (``ovmargin:noise:transfer-curves``) carries it.
+     - ``tests/test_curves.py``: the square of tanh curves of both senses against the gain-based formula and a brute-force search, and a curve given the wrong sense raises instead of returning a number. ``tests/test_loop.py`` checks the loop bisection on ideal tanh gates of both senses, one with a lobe wider than VDD/2. ``make noise-dc`` at tt_025C_0v40 runs ``ovmargin loopcheck`` on sky130 a2bb2o_1 B1, sg13g2_buf_1 and BUFx2_ASAP7_75t_R (``doc/noise_margins.md``).
    * - R5
      - Both glitch tables were compared with VX, so every high table of a2bb2o_1 failed by 38 mV at 0.4 V.
      - medium
@@ -89,8 +89,8 @@ Second review
      - test or run
    * - 1
      - The 10% far-rail rule calls a wide glitch safe although it flips a chain. In a chain of six sky130 inv_1 at 0.4 V the first output reaches 0.04 V at an input of 0.181 V (VX), but the chain's end flips from an input of 0.162 V. At VX - 10 mV the first output settles at 0.089 V and the sixth at 0.400 V.
-     - Holds. Not built yet, listed as ``ovmargin:noise:chain-rule``.
-     - ``tests/test_review_cases.py`` runs the DC sweep. The noise view will judge propagation at the end of a chain of reference inverters behind the loaded output, for characterisation, playback and the DC height alike, and the path test will add a near-DC glitch.
+     - Holds. The DC chain limit is built. The glitch decks that use it are not built yet, listed as ``ovmargin:noise:chain-rule``.
+     - ``tests/test_review_cases.py`` runs the DC sweep. ``tests/test_transfer.py`` (``test_chain_limit_of_inv_1_at_0v40_lies_below_vx``) finds the chain limit of inv_1 at 0.4 V with four stages at 0.162 V against a VX of 0.181 V, and one more stage moves it by less than 0.1 mV. The noise view will judge propagation at the end of a chain of reference inverters behind the loaded output, for characterisation, playback and the DC height alike, and the path test will add a near-DC glitch.
    * - 2
      - One width axis for all loads leaves out the narrow glitches that pass into light loads.
      - Not built yet, listed as ``ovmargin:noise:width-axis``.
@@ -144,4 +144,4 @@ Review of the second plan
      - The benchmark took only the (A, A) and (B, B) pin pairings, but on sky130 the mixed pairing is the least (45.44 against 45.96 mV at 0.3 V).
      - medium
      - The least over both lobes and all four pairings.
-     - Not built. The benchmark (``ovmargin:noise:benchmark``, ``ovmargin:review:R17``) carries its least-pick test.
+     - ``tests/test_curves.py`` picks the least over both lobes and all four pairings with unequal values in both orders. On sky130 at tt_025C_0v30 ``ovmargin benchmark`` gives 45.44 mV for NAND2 A with NOR2 B and 45.96 mV for B with B (``doc/noise_margins.md``).

@@ -29,6 +29,38 @@ def command_cell(args):
     characterise_cell(kit, kits.parse_corner(args.corner), args.cell, args.kit_lib, args.build, args.workers)
 
 
+def command_transfer(args):
+    from .noise.transfer import measure_cell
+    kit = kits.load(args.kit)
+    summary = measure_cell(kit, kits.parse_corner(args.corner), args.cell, args.kit_lib, args.build, args.workers)
+    if summary is not None:
+        refused = [record for record in summary["curves"] if "refused" in record]
+        print(f"{args.cell} at {args.corner}: {len(summary['curves']) - len(refused)} curves measured, "
+              f"{len(refused)} refused")
+
+
+def command_benchmark(args):
+    from .noise.margins import benchmark
+    record = benchmark(kits.load(args.kit), kits.parse_corner(args.corner), args.build)
+    least = record["least"]
+    print(f"{args.kit} {args.corner}: benchmark margin {least['side'] * 1e3:.2f} mV, NAND2 {least['nand']} "
+          f"with NOR2 {least['nor']}, {least['lobe']} lobe")
+
+
+def command_loopcheck(args):
+    from .noise.margins import loop_checks
+    kit = kits.load(args.kit)
+    arcs = [tuple(text.split(":", 1)) for text in args.arc] if args.arc else kit.loop_checks
+    if any(len(arc) != 2 for arc in arcs):
+        raise SystemExit(f"--arc takes CELL:PIN, not {args.arc}")
+    rows = loop_checks(kit, kits.parse_corner(args.corner), args.build, arcs, not args.no_benchmark, args.workers)
+    for row in rows:
+        print(f"{args.kit} {args.corner} {row['loop']}, state {row['state']}: {row['text']}")
+    misses = [row for row in rows if not row["ok"]]
+    if misses:
+        raise SystemExit(f"loop check: {len(misses)} of {len(rows)} loops miss the largest square")
+
+
 def read_library(path):
     """The library at `path`, gzip or not, with a missing or unreadable file as a LibertyError."""
     try:
@@ -134,7 +166,15 @@ def corner_arguments(step):
     step.add_argument("--workers", type=int)
 
 
+REPORTS = ("noise-report", "butterfly")
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] and argv[0] in REPORTS:
+        from .report.noise_margins import main as report
+        return report(argv)
+
     parser = argparse.ArgumentParser(prog="ovmargin")
     sub = parser.add_subparsers(dest="command", required=True)
 
@@ -152,6 +192,26 @@ def main(argv=None):
     step.add_argument("--cell", required=True)
     step.add_argument("--kit-lib", required=True)
     step.set_defaults(run=command_cell)
+
+    step = sub.add_parser("transfer", help="transfer curves, their figures and chain limits of one cell at one corner")
+    corner_arguments(step)
+    step.add_argument("--cell", required=True)
+    step.add_argument("--kit-lib", required=True)
+    step.set_defaults(run=command_transfer)
+
+    step = sub.add_parser("benchmark", help="NAND2/NOR2 butterfly margin over both lobes and four pin pairings")
+    corner_arguments(step)
+    step.set_defaults(run=command_benchmark)
+
+    step = sub.add_parser("loopcheck", help="closed-loop bisection against the largest square; exits 1 on a miss")
+    corner_arguments(step)
+    step.add_argument("--arc", action="append", metavar="CELL:PIN", help="instead of the kit's loop_checks")
+    step.add_argument("--no-benchmark", action="store_true", help="leave out the benchmark's least pairing")
+    step.set_defaults(run=command_loopcheck)
+
+    # listed for --help; main hands them to ovmargin.report.noise_margins before parsing
+    sub.add_parser("noise-report", help="Markdown tables of the transfer-curve figures, benchmark and loop check")
+    sub.add_parser("butterfly", help="PNG of the NAND2/NOR2 butterfly of the benchmark's least pairing")
 
     step = sub.add_parser("subset", help="a library with only the named cells and the templates they use")
     step.add_argument("-o", "--out", required=True)
@@ -194,9 +254,12 @@ def main(argv=None):
     from .spice.run import SpiceError
     from .timing.flow import FlowError
     from .timing.fo4 import Fo4Error
+    from .noise.margins import MarginError
+    from .noise.transfer import TransferError
     try:
         args.run(args)
-    except (kits.KitError, liberty.LibertyError, DeckError, SpiceError, FlowError, Fo4Error) as error:
+    except (kits.KitError, liberty.LibertyError, DeckError, SpiceError, FlowError, Fo4Error, MarginError,
+            TransferError) as error:
         sys.exit(f"ovmargin: {error}")
 
 

@@ -36,7 +36,9 @@ class Kit:
     inverter: str
     inverter_pins: tuple
     benchmark: dict
+    chain_stages: int
     fo4_ramp_max: float = None
+    loop_checks: tuple = ()
 
     @property
     def cells(self):
@@ -68,6 +70,13 @@ def ramp_cap(name, entry):
     return float(value)
 
 
+def stage_count(name, entry):
+    value = entry.get("chain_stages")
+    if isinstance(value, bool) or not isinstance(value, int) or value < 4:
+        raise KitError(f"kit {name}: chain_stages must be a whole number of at least 4, not {value!r}")
+    return value
+
+
 def from_entry(name, entry):
     return Kit(
         name=name,
@@ -86,7 +95,9 @@ def from_entry(name, entry):
         inverter=entry["inverter"],
         inverter_pins=tuple(entry["inverter_pins"]),
         benchmark=dict(entry["benchmark"]),
+        chain_stages=stage_count(name, entry),
         fo4_ramp_max=ramp_cap(name, entry),
+        loop_checks=tuple(tuple(arc) for arc in entry.get("loop_checks", ())),
     )
 
 

@@ -18,6 +18,7 @@ class SpiceError(Exception):
 FATAL = re.compile(r"^(ERROR|Error: (Could not find|unknown subckt|.*not found)|.*fatal error"
                    r"|.*Timestep too small|.*\baborted\b).*$", re.MULTILINE)
 ANALYSIS = re.compile(r"^Doing analysis at TEMP", re.MULTILINE)
+STDERR = "\n* STDERR\n"
 LOG = "simulated.tsv"    # one line per deck that ngspice ran: folder, analyses, seconds
 
 
@@ -97,10 +98,11 @@ class Runner:
         (folder / ".spiceinit").write_text(self.spiceinit)
         env = dict(os.environ, OMP_NUM_THREADS="1")
         start = time.monotonic()
+        # Kept apart because ngspice's notes on stderr would land inside a long echo line on stdout.
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
         seconds = time.monotonic() - start
-        output = result.stdout
+        output = result.stdout + STDERR + result.stderr
         (folder / "ngspice.out").write_text(output)
         points = analyses(output)
         with self.lock:

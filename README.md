@@ -23,9 +23,10 @@ Set up and build the 0.4 V timing view of the sky130 cells, then run the tests a
 | target | what it does |
 | --- | --- |
 | `make KIT=sky130hd CORNER=tt_025C_0v40 views` | FO4 ratio, per-cell views under `build/KIT/CORNER/cells/`, merged view `build/KIT/CORNER/KIT_ovmargin_CORNER.lib` |
+| `make KIT=sky130hd CORNER=tt_025C_0v40 noise-dc` | transfer curves of every studied and mapping cell with their figures and chain limits (`build/KIT/CORNER/noise/CELL.json`), the NAND2/NOR2 benchmark, and at tt_025C_0v40 the closed-loop check of the largest square, which fails on a miss of more than 2 mV |
 | `make KIT=... CORNER=... lib` | copies the merged view and the per-cell files into `lib/KIT/CORNER/` |
 | `make test` | pytest |
-| `make sample` | rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40, sg13g2_inv_1 at tt_025C_1v20, INVx1_ASAP7_75t_R at tt_025C_0v40) on two cores, from an empty cache, against its counts of simulated decks and points per kit |
+| `make sample` | rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 with its transfer deck and closed-loop check, sg13g2_inv_1 at tt_025C_1v20, INVx1_ASAP7_75t_R at tt_025C_0v40) on two cores, from an empty cache, against its counts of simulated decks and points per kit |
 | `make check` | the sample, then `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml` |
 | `make ci` | `test` and `check`, then prints `signoff/pending` |
 | `make roundtrip` | parses, writes and reparses every shipped Liberty file of the three kits and writes `doc/liberty_round_trip.md` (a user's run, not CI's) |
@@ -42,3 +43,12 @@ The `ovmargin` command subsets, merges, edits and scales Liberty files. Each rea
     ovmargin scale -o sky130_ps_ff.lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --time 1ps --capacitance 1ff
 
 Subset keeps the templates that the named cells use. Merge keeps the header of its first input and the cells in input order (here two subsets of the same file, the second holding sky130_fd_sc_hd__nor2_1). Edits apply in the order given, and a path selects groups by name or by attributes (`timing[related_pin=A,when=B]`). Scale changes only the units named (`--time`, `--capacitance`, `--voltage`, `--current`, `--resistance`, `--power`) and rescales every value that carries them in decimal arithmetic. It refuses any value whose unit it cannot tell. Internal power follows capacitance times voltage squared. A number that plain notation cannot carry back exactly, such as 1.0 scaled by 1000, is written with an exponent (`1.0e3`), so that scaling back gives the source text again. OpenSTA reads `voltage_map` and `operating_conditions` voltages as volts whatever `voltage_unit` says, so a library meant for power analysis in OpenSTA should stay in volts.
+
+## Noise reports
+
+After `make noise-dc` at each corner of a kit, `ovmargin noise-report` writes the tables of `doc/noise_margins.md` from the build folders, and `ovmargin butterfly` draws a corner's NAND2/NOR2 butterfly:
+
+    ovmargin noise-report --out doc/noise_margins.md --run build/sky130hd/tt_025C_0v40="make KIT=sky130hd CORNER=tt_025C_0v40 noise-dc" build/sky130hd/tt_025C_0v40
+    ovmargin butterfly --build build/sky130hd/tt_025C_0v40 --out doc/figures/butterfly_sky130hd_tt_025C_0v40.png
+
+The method is in `doc/noise_method.md`.

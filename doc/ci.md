@@ -34,6 +34,8 @@ A deck costs its model load plus its points, so each count comes from its kit's 
 
 The decks include the FO4 decks (two on sky130 and ASAP7, and one on IHP, whose corner is its nominal one). At the counts the sample may use about 2190 s of ngspice time, 18 minutes on two cores, which is about the sample's row of the CI budget. The counts of a given flow and ngspice are the same on every run, and the margin leaves room for a grid that gains a refinement or a point that needs a wider window. The quarter-step rerun of a probe that misses the refinement bound and the DC level at the end of each deck later raised the sample to 74 decks and 2710 points on sky130 and 31 decks and 1057 points on IHP (rebuilds of both sample cells from empty build folders, byte-identical to the committed files), so the counts were raised to keep the margin. The ASAP7 sample (INVx1_ASAP7_75t_R at tt_025C_0v40) joined with the finer step for short delays and the ASAP7 abstol setting. From an empty cache it simulated 14 decks and 432 points, 206 s of ngspice time on one core that other runs shared, and its cell file equalled the committed one byte for byte (`python -m ovmargin.budget --kit build/asap7 999 99999 -- make KIT=asap7 CORNER=tt_025C_0v40 CELLS=INVx1_ASAP7_75t_R views` in a clean clone, 2026-12-20). Its cost per point above is that time over the points, because the deck times of a shared core do not separate the model load from the points. The FO4 decks of four and five windows took 3 to 5 s, which bounds the load.
 
+The noise sample adds a fixed count to sky130: the transfer deck of nand2_1 (one deck of five DC sweeps) and the closed-loop check of its pin A in both loop states (two decks of 17 transients each, the bracket and 15 bisection steps). The counts rose by those 3 decks and 39 points to 88 and 3140, which keeps the margin they had. A loop transient costs more than a timing point. The six loop decks of `make noise-dc` at sky130 tt_025C_0v40 on 2026-12-21 took 28 to 80 s each on cores that other runs shared, so the two loop decks of the sample may take up to about 160 s of ngspice time.
+
 The run behind these figures was `make sample PYTHON=.venv/bin/python` on 2026-12-20, from an empty cache. It took 854 s of wall time on cores 0 and 1 while other jobs shared the machine (the run of 2026-12-20 in the table above took 702 s for the same decks). The rebuilt sky130_fd_sc_hd__nand2_1.lib and sg13g2_inv_1.lib equal the committed cell files byte for byte.
 
 The clones had no `../shared` beside them, so `signoff` judged the lock not applicable there. In CI a copy of `shared/` stands beside the clone and the lock is compared.

@@ -77,7 +77,7 @@ Two dumps of libraries in one unit are compared as text, except the `Library:` l
 
 ## Noise characterisation rules not built yet
 
-The noise view is not built. The second review of the plan left three rules for it, each a row in `signoff/pending`.
+The noise view is not built. Its static half (transfer curves, their figures, the DC chain limit and the NAND2/NOR2 benchmark) is in `doc/noise_method.md`. The second review of the plan left three rules for the glitch tables, each a row in `signoff/pending`.
 
 - Propagation is judged at the end of a chain of reference inverters behind the loaded output, for characterisation, playback and the wide-bump height alike, because the 10% far-rail rule on the first output passes wide glitches that flip a chain. The path test adds a near-DC glitch.
 - The width axis starts at the narrowest propagating width of the lightest load. Where a heavier load cannot propagate a bump of any height, the entry holds a defined immune value that lookup, refinement and playback treat alike.

@@ -1,0 +1,52 @@
+# Static noise method
+
+The static half of the noise characterisation takes one DC transfer curve for every input pin, output and sensitising side state of a cell, and derives the figures of that curve, the DC limit of a chain of reference inverters behind it, and the NAND2/NOR2 benchmark margin. The glitch tables build on these figures and are not built yet.
+
+## Transfer deck
+
+Each cell and corner gets one deck (`ovmargin/spice/templates/transfer_dc.sp`, rendered by `ovmargin/noise/transfer.py`), so the models load once. The deck holds three circuits, each driven by its own sources:
+
+| instance | drives | used for |
+| --- | --- | --- |
+| `xc` | nothing, output unloaded | the transfer curve |
+| `xh` | `chain_stages` + 1 reference inverters behind each output | the direct sweep of the chain |
+| `xi` | nothing | the reference inverter's own curve |
+
+Every input pin has its own source, and a side pin is set with `alter` before each sweep, so one swept source drives exactly one instance pin. ASAP7 needs this, because six instances on one swept source aborted at 0.154 V in a review run. Each sweep is a `.dc` from 0 to VDD in steps of VDD/2000, and the control block prints every vector on one line with its length. The runner reads ngspice's stderr apart from stdout, because a note on stderr (for example "Starting dynamic gmin stepping") could otherwise land inside a long vector line.
+
+The side states are those of the timing arcs. For ebufn_4 the data pin A is swept with TE_B low. TE_B has no curve, because a disabled output floats at a leakage level and is not a logic level, and the cell's record says so.
+
+The deck keeps ngspice's default tolerances. Tighter ones moved no figure by more than 3 uV and cost ASAP7 dearly. On sky130 nand2_1 at 0.4 V we compared `reltol=1e-5` and `vntol=1e-7` with the defaults, and on ASAP7 NAND2xp33 at 0.3 V `reltol=1e-4` (34 s) with the defaults (6 s). With `reltol=1e-5` and `vntol=1e-7` the ASAP7 deck (then with a fine chain sweep) fell back on gmin and source stepping at 964 points and took 1084 s.
+
+A failed run, a vector with fewer or more points than asked, a value that is not a number, and a line that does not parse are each an error for the cell. The cell then gets `build/KIT/CORNER/noise/CELL.missing` with the reason and no figures.
+
+## Figures of a curve
+
+| figure | taken as |
+| --- | --- |
+| VOH, VOL | the output at the input rail that gives a high or a low output |
+| VX | the first input at which the output comes within 10% of VDD of its far rail |
+| AV | the largest magnitude of the secant slope between neighbouring samples |
+| VIL, VIH | the inputs at which that magnitude first and last reaches 1, interpolated between the midpoints of the sample intervals |
+| NML, NMH | VIL - VOL and VOH - VIH |
+| NM | the side of the largest square between the curve and its mirror, in the smaller lobe |
+
+The square is found in coordinates rotated by 45 degrees (`ovmargin/noise/curves.py`). A falling curve is rotated so that the diagonal of slope +1 becomes an axis, and a rising curve so that the diagonal of slope -1 does. A curve that is not monotone in its rotated frame raises an error, so a rotation that does not match the arc's sense can never return a number. On a tanh curve the square equals the unity-gain margin of the gain-based formula (Shoaran et al., section III-A), which is the hand calculation of the square code.
+
+A curve whose VOH falls short of VDD, or whose VOL lies above ground, by more than 10% of VDD is refused as not a logic transfer and keeps only its reason. A curve whose gain never reaches 1 has no VIL, VIH, NML, NMH or NM, and its record says that the gate does not regenerate.
+
+## Chain limit
+
+The next step judges a glitch at the end of a chain of the kit's reference inverter (`chain_stages` in `ovmargin/kits.toml`, four on every kit), so the wide-bump height of its tables is the DC input at which that chain's end comes within 10% of VDD of its far rail. It is found in two directions. `low_to_high` is the input rising from a quiet low level, and `high_to_low` is the input falling from a quiet high level, whose bump height is VDD less that input.
+
+A direct sweep of the chain resolves the flip only to a sweep step (0.9 mV at 1.8 V), and a finer sweep around the flip is noise on ASAP7, where the chain's gain turns the solver's tolerance into rail-to-rail jumps between neighbouring points. The limit is therefore composed from two measured curves. From the end's band edge the level is carried back through the inverter's curve once per stage, and then through the cell's curve. Each inverse step divides an error by the inverter's gain, so the figure converges on the cell input that meets the inverter's switching point. The same composition with one more stage must move the limit by less than 1 mV, and the direct sweep of the chain with `chain_stages` and with one more stage must flip within two sweep steps of the composed limits. Either miss is an error for the cell. On sky130 inv_1 at 0.4 V the composed limit is 0.1617 V against a VX of 0.1811 V, as the second review measured with six stages (0.162 V and 0.181 V).
+
+## NAND2/NOR2 benchmark
+
+The benchmark takes the kit's NAND2 curves with each pin swept and the other at VDD, and its NOR2 curves with the other pin at ground. For each of the four pairings the NOR2 curve is mirrored onto the NAND2 curve, and the square of each lobe is found as above. The benchmark margin is the least over both lobes and all four pairings, because a mixed pairing can be the least (design review R17). `ovmargin benchmark` writes every pairing to `build/KIT/CORNER/noise/benchmark.json`.
+
+## Closed-loop check
+
+The square is checked by a second simulation (`ovmargin/noise/loop.py`, `ovmargin/spice/templates/loop_bisect.sp`). Two copies of an arc, or the benchmark's NAND2 and NOR2 in their least pairing, form a loop with a DC noise source in series with each input. Each source pushes its input away from that input's quiet level in the loop state being tested. The deck starts in the state by `.ic`, ramps both sources to `vn` over 50 FO4 delays of the corner and holds them for 2000 more, then reads the loop's output. It is lost when it has come within 10% of VDD of its far rail, kept when it is still on its own half, and undecided otherwise, which is an error. After a check that `vn = 0` keeps the state and `vn = VDD` loses it, 15 bisection steps run in the control block. The bracket reaches up to VDD because the high lobe of a rising curve with a low switching point can be wider than VDD/2 (a2bb2o_1 B1 at 0.4 V).
+
+The hold covers the slow escape of a loop just past its fold. Ideal tanh gates with an RC of one unit flip after 280 units at 10 uV past the fold and after 870 units at 1 uV. `ovmargin loopcheck` runs each of the kit's `loop_checks` arcs and the benchmark's least pairing in both states, and fails when a loop figure and the square of the same lobe differ by more than 2 mV. `make noise-dc` runs it at tt_025C_0v40, and CI runs it on sky130 nand2_1 A at tt_025C_0v40 as an accuracy gate.
