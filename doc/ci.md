@@ -11,6 +11,7 @@
 | clean clone of e98e159, empty HOME, 2026-12-20, with the ASAP7 sample, whole run under `taskset -c 0,1` while other runs shared the machine | 2 | 426 passed and 1 listed miss (xfail) in 359 s | 119 decks and 4226 points simulated, 895 s | 1349 s for `make ci`, plus the install | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 | clean clone of 53b780c, empty HOME, 2026-12-20, with the three-state leakage and the finer step, whole run under `taskset -c 0,1` | 2 | 473 passed | 119 decks and 4226 points simulated, 877 s | 1465 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 | clean clone of 18fb0a6, empty HOME, 2026-12-21, with the deck count, whole run under `taskset -c 0,1` | 2 | 482 passed in 315 s | 119 decks and 4226 points simulated, 563 s | 978 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
+| clean clone of 127599b, empty HOME, 2026-12-21, with the transfer deck and closed-loop check of nand2_1, whole run under `taskset -c 0,1` | 2 | 648 passed in 550 s | 122 decks and 4265 points simulated, 909 s; loop check of nand2_1 A within 0.005 mV in both states | 1529 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 
 Against the first run, which rebuilt nand2_1 alone in 388 s, sg13g2_inv_1 adds about 300 s.
 
