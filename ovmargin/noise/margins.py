@@ -13,11 +13,17 @@ class MarginError(Exception):
 
 
 def single_state(summary, cell, pin):
-    """The curve record of a pin with one sensitising state, or the first of several."""
+    """The measured curve record of a pin with one sensitising state, or the first of several."""
     records = [record for record in summary["curves"] if record["pin"] == pin]
     if not records:
         raise MarginError(f"{cell}: no transfer curve of pin {pin}")
+    if "refused" in records[0]:
+        raise MarginError(f"{cell} {pin}: {records[0]['refused']}")
     return records[0]
+
+
+def curve_of(found, record):
+    return found[(record["pin"], record["output"], record["when"])]
 
 
 def cell_curves(folder, cell):
@@ -36,10 +42,7 @@ def benchmark(kit, corner, build):
         summary, found = cell_curves(folder, cell)
         gates[role] = {}
         for pin in curves.PINS:
-            record = single_state(summary, cell, pin)
-            if "refused" in record:
-                raise MarginError(f"{cell} {pin}: {record['refused']}")
-            gates[role][pin] = found[(record["pin"], record["output"], record["when"])]
+            gates[role][pin] = curve_of(found, single_state(summary, cell, pin))
     try:
         result = curves.benchmark(gates["nand2"], gates["nor2"])
     except curves.CurveError as error:
@@ -52,8 +55,6 @@ def benchmark(kit, corner, build):
 
 def gate(summary, cell, pin):
     record = single_state(summary, cell, pin)
-    if "refused" in record:
-        raise MarginError(f"{cell} {pin}: {record['refused']}")
     sides = {name: level for name, level in parse_when(record["when"])}
     return record, loop.Gate(cell, pin, record["output"], sides, record["sense"])
 
@@ -80,7 +81,7 @@ def loop_checks(kit, corner, build, arcs, with_benchmark=True, workers=None):
     for cell, pin in arcs:
         summary, found = cell_curves(folder, cell)
         record, one = gate(summary, cell, pin)
-        curve = found[(record["pin"], record["output"], record["when"])]
+        curve = curve_of(found, record)
         loops.append((f"{cell} {pin} when {record['when'] or '1'}", one, one, curve, curve, record["sense"]))
     if with_benchmark:
         path = folder / "benchmark.json"
@@ -93,8 +94,7 @@ def loop_checks(kit, corner, build, arcs, with_benchmark=True, workers=None):
         nand_record, first = gate(nand_summary, nand, least["nand"])
         nor_record, second = gate(nor_summary, nor, least["nor"])
         loops.append((f"benchmark {nand} {least['nand']} with {nor} {least['nor']}", first, second,
-                      nand_found[(nand_record["pin"], nand_record["output"], nand_record["when"])],
-                      nor_found[(nor_record["pin"], nor_record["output"], nor_record["when"])], "negative_unate"))
+                      curve_of(nand_found, nand_record), curve_of(nor_found, nor_record), "negative_unate"))
 
     jobs = []
     for name, first, second, first_curve, second_curve, sense in loops:
