@@ -24,10 +24,11 @@ SAMPLE_COUNTS_ihp-sg13g2 = 36 1220
 SAMPLE_COUNTS_asap7 = 18 540
 SAMPLE_STEPS = $(MAKE) KIT=sky130hd CORNER=tt_025C_0v40 CELLS=sky130_fd_sc_hd__nand2_1 views && \
     $(MAKE) KIT=sky130hd CORNER=tt_025C_0v40 LOOP_ARC=sky130_fd_sc_hd__nand2_1:A loop-sample && \
+    $(MAKE) KIT=sky130hd CORNER=tt_025C_0v40 noise-sample && \
     $(MAKE) KIT=ihp-sg13g2 CORNER=tt_025C_1v20 CELLS=sg13g2_inv_1 views && \
     $(MAKE) KIT=asap7 CORNER=tt_025C_0v40 CELLS=INVx1_ASAP7_75t_R views
 
-.PHONY: views lib noise-dc loop-sample test sample check ci clean roundtrip
+.PHONY: views lib noise noise-lib noise-dc noise-sample noise-sample-view noise-sample-playback loop-sample test sample check ci clean roundtrip
 
 views: $(VIEW)
 
@@ -63,11 +64,70 @@ LOOP_ARC = sky130_fd_sc_hd__nand2_1:A
 loop-sample: $(BUILD)/noise/$(firstword $(subst :, ,$(LOOP_ARC))).done $(BUILD)/fo4.json
 	$(OVM) loopcheck --kit $(KIT) --corner $(CORNER) --build $(BUILD) --arc $(LOOP_ARC) --no-benchmark
 
+# Glitch tables need the transfer step's chain limits, and the corner's FO4 and inverter input
+# capacitance. GLITCH_ARCS (PIN:OUTPUT ...) limits a cell to a sample of its arcs.
+GLITCH = $(BUILD)/noise/glitch
+GLITCH_ARCS =
+$(GLITCH)/%.json: $(BUILD)/noise/%.done $(BUILD)/fo4.json
+	$(OVM) glitch --kit $(KIT) --corner $(CORNER) --cell $* --kit-lib $(KITLIB) --build $(BUILD) \
+	    $(foreach arc,$(GLITCH_ARCS),--arc $(arc))
+
+# The noise view of a cell holds its timing view with the glitch tables and transfer figures added.
+# A cell whose timing view or a glitch table is left out gets CELL.missing with the reason instead.
+NOISE_TIMING = $(BUILD)/cells
+NOISE_VIEW = $(BUILD)/$(KIT)_ovmargin_$(CORNER)_noise.lib
+$(BUILD)/noise/%.view: $(GLITCH)/%.json $(if $(filter $(BUILD)/cells,$(NOISE_TIMING)),$(BUILD)/cells/%.done)
+	$(OVM) noise-view --timing $(NOISE_TIMING)/$*.lib --glitch $< --transfer $(BUILD)/noise/$*.json \
+	    --kit $(KIT) --corner $(CORNER) --out $(BUILD)/noise/$*.lib
+	touch $@
+
+noise: $(foreach cell,$(CELLS),$(BUILD)/noise/$(cell).view)
+	$(OVM) noise-view --merge $(NOISE_VIEW) $(foreach cell,$(CELLS),$(BUILD)/noise/$(cell).lib)
+
+# Playback of every table of a cell's noise view against direct bisection. A miss leaves the
+# record CELL.playback.json behind, and `lib` leaves the cell out and lists it.
+PLAYBACK = $(OVM) playback --kit $(KIT) --corner $(CORNER) --build $(BUILD) --kit-lib $(KITLIB)
+$(BUILD)/noise/%.played: $(BUILD)/noise/%.view
+	rm -f $(BUILD)/noise/$*.playback.json
+	if [ -f $(BUILD)/noise/$*.lib ]; then \
+	    $(PLAYBACK) --view $(BUILD)/noise/$*.lib --json $(BUILD)/noise/$*.playback.json \
+	        > $(BUILD)/noise/$*.playback.txt || echo "$*: playback missed, see $(BUILD)/noise/$*.playback.txt"; \
+	fi
+	touch $@
+
+# The CI sample writes the noise views of nand2_1 and of fa_1 A to COUT from the committed glitch
+# tables, with this run's transfer figures and timing views, and plays them back cell by cell, an
+# accuracy gate. A table costs thousands of transients, so CI does not rebuild the glitch tables.
+NAND = sky130_fd_sc_hd__nand2_1
+FA = sky130_fd_sc_hd__fa_1
+SAMPLE_GLITCH = $(LIBDIR)/noise/glitch
+noise-sample: $(BUILD)/noise/$(NAND).done $(BUILD)/noise/$(FA).done $(BUILD)/fo4.json
+	$(MAKE) noise-sample-view
+	$(MAKE) noise-sample-playback
+
+noise-sample-view:
+	$(OVM) noise-view --timing $(BUILD)/cells/$(NAND).lib --glitch $(SAMPLE_GLITCH)/$(NAND).json \
+	    --transfer $(BUILD)/noise/$(NAND).json --kit $(KIT) --corner $(CORNER) --out $(BUILD)/noise/$(NAND).lib
+	$(OVM) noise-view --timing $(LIBDIR)/cells/$(FA).lib --glitch $(SAMPLE_GLITCH)/$(FA).json \
+	    --transfer $(BUILD)/noise/$(FA).json --kit $(KIT) --corner $(CORNER) --out $(BUILD)/noise/$(FA).lib
+
+noise-sample-playback:
+	$(PLAYBACK) --view $(BUILD)/noise/$(NAND).lib $(BUILD)/noise/$(FA).lib --json $(BUILD)/noise/sample.playback.json
+
 lib: views
 	mkdir -p $(LIBDIR)/cells
 	rm -f $(LIBDIR)/cells/*.lib
 	cp $(VIEW) $(BUILD)/fo4.json $(LIBDIR)/
 	cp $(BUILD)/cells/*.lib $(LIBDIR)/cells/
+
+# Copies the noise view and glitch tables of each cell of CELLS whose playback passed into
+# lib/KIT/CORNER/noise/, lists the others, and merges every committed cell view of the kit's cells.
+noise-lib: $(foreach cell,$(CELLS),$(BUILD)/noise/$(cell).played)
+	mkdir -p $(LIBDIR)/noise
+	$(OVM) noise-view --played --merge $(BUILD)/noise/played.lib \
+	    $(foreach cell,$(CELLS),$(BUILD)/noise/$(cell).lib) --copy $(LIBDIR)/noise
+	$(OVM) noise-view --merge $(LIBDIR)/$(KIT)_ovmargin_$(CORNER)_noise.lib \
+	    $(foreach cell,$(CELLS_$(KIT)),$(LIBDIR)/noise/$(cell).lib)
 
 test:
 	$(PYTHON) -m pytest -q

@@ -24,7 +24,7 @@ First review
      - Playback and path misses were to be pending rows, which end SIGNOFF OPEN with exit 0.
      - high
      - Playback, timed paths and path glitches exit non-zero on a miss and never stand in pending.
-     - Not built. The playback part (``ovmargin:noise:playback``) carries the test that a 20 mV error in one ``noise_immunity_low`` entry fails CI.
+     - ``ovmargin playback`` exits 1 on any miss, and ``make noise-sample-playback`` runs it in CI on the sample's noise views. Its three points per table reach a wrong entry only when one lands in a cell next to it, so the test that a 20 mV error in one ``noise_immunity_low`` entry fails CI is not met (``ovmargin:fault:noise-entry-20mv``).
    * - R3
      - ebufn_4's enable pin was treated as an ordinary arc, and its floating output was read as a logic level.
      - high
@@ -39,7 +39,7 @@ First review
      - Both glitch tables were compared with VX, so every high table of a2bb2o_1 failed by 38 mV at 0.4 V.
      - medium
      - ``noise_immunity_low`` is compared with VX and ``noise_immunity_high`` with VDD - VX.
-     - Not built. The noise view (``ovmargin:noise:view``) carries it.
+     - The wide end is compared with the DC chain limit, which case 1 puts in place of VX: ``noise_immunity_low`` with the ``low_to_high`` limit and ``noise_immunity_high`` with VDD less the ``high_to_low`` limit. ``ovmargin playback`` checks the widest row of every table on the written view within 5 mV, in CI on the sample. ``tests/test_noise_lib.py`` checks every committed noise view, and shows that exchanging nand2_1 A's two tables fails both comparisons by about VDD less both limits. ``tests/test_playback.py`` checks the comparison 4.9 and 5.1 mV off in both directions.
    * - R6
      - Yosys cannot map any design onto the studied cells alone.
      - high
@@ -49,7 +49,7 @@ First review
      - A 50% output crossing counted as propagation, so a glitch 10 mV above the table limit died in a chain.
      - high
      - Propagation means the output comes within 10% of the swing of the far rail. Case 1 of the second review shows that this rule is in turn optimistic for wide glitches.
-     - Not built. The path test (``ovmargin:paths:glitch``) carries it.
+     - The glitch decks judge propagation at the end of the reference chain by the 10% far-rail rule (``tests/test_glitch.py``, ``test_rule_at_a_tenth_of_the_swing_from_the_far_rail`` at 9.9% and 10.1% for both tables and senses). ``tests/test_noise_lib.py`` plays one nand2_1 table point as two plain transients 1 mV either side, which die and propagate at the chain's end. The path test with three stages after the injected net (``ovmargin:paths:glitch``) is not built.
    * - R8
      - ``report_dcalc`` does not print an arc's ``when``, so a dropped ``when`` went unseen.
      - high
@@ -64,17 +64,17 @@ First review
      - The a2bb2o_1 CI sample needed about 60 CPU minutes.
      - high
      - A two-input sample, one deck per arc with the grid in its control loop, and a budget test on two cores.
-     - ``make sample`` rebuilds sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 and sg13g2_inv_1 at tt_025C_1v20 from an empty cache on cores 0 and 1 and fails when a kit needs more simulated decks or points than its count in the ``Makefile`` (``ovmargin.budget``). The wall time is printed beside the counts. It covers timing only, because the noise tables are not built.
+     - ``make sample`` rebuilds sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 and sg13g2_inv_1 at tt_025C_1v20 from an empty cache on cores 0 and 1 and fails when a kit needs more simulated decks or points than its count in the ``Makefile`` (``ovmargin.budget``). The wall time is printed beside the counts. The glitch decks run one deck per table and load with the bisection in the control block. A converged table of nand2_1 costs thousands of transients, because of the immune edge, so CI writes the sample's noise views from the committed glitch tables and plays them back, and the rebuild of the glitch tables in CI stands in ``signoff/pending`` (``ovmargin:noise:ci-rebuild``).
    * - R11
      - Only the width axis of the noise tables was refined, and a point between two loads was 20.5 mV off.
      - high
      - Both axes are refined by the midpoint rule.
-     - The timing grids refine both axes (``ovmargin/timing/characterise.py``). The noise tables are not built (``ovmargin:noise:view``).
+     - The timing grids refine both axes (``ovmargin/timing/characterise.py``), and so do the glitch grids (``tests/test_glitch.py``, ``test_refinement_adds_the_interval_whose_midpoint_is_off``, a 30 mV ridge between two loads). The playback of a2bb2o_1 B1 at (400 us, 100.5 fF) waits for its glitch tables (``ovmargin:noise:sky130hd/sky130_fd_sc_hd__a2bb2o_1/tt_025C_0v40``).
    * - R12
      - The width axis was to end within 1 mV of the DC value, which the height reaches only at widths near a second.
      - medium
      - The wide-bump value comes from the DC curve and the axis ends within 5 mV of it.
-     - Not built. The noise view (``ovmargin:noise:view``) carries it.
+     - The grid's first deck stops at the first width where every load lies within 5 mV of the DC chain value. The wide-end checks of R5 run on the written views.
 
 Second review
 -------------
@@ -89,16 +89,16 @@ Second review
      - test or run
    * - 1
      - The 10% far-rail rule calls a wide glitch safe although it flips a chain. In a chain of six sky130 inv_1 at 0.4 V the first output reaches 0.04 V at an input of 0.181 V (VX), but the chain's end flips from an input of 0.162 V. At VX - 10 mV the first output settles at 0.089 V and the sixth at 0.400 V.
-     - Holds. The DC chain limit is built. The glitch decks that use it are not built yet, listed as ``ovmargin:noise:chain-rule``.
-     - ``tests/test_review_cases.py`` runs the DC sweep. ``tests/test_transfer.py`` (``test_chain_limit_of_inv_1_at_0v40_lies_below_vx``) finds the chain limit of inv_1 at 0.4 V with four stages at 0.162 V against a VX of 0.181 V, and one more stage moves it by less than 0.1 mV. The noise view will judge propagation at the end of a chain of reference inverters behind the loaded output, for characterisation, playback and the DC height alike, and the path test will add a near-DC glitch.
+     - Built for the glitch tables and playback. The path test's near-DC glitch waits for the path test (``ovmargin:paths:glitch``).
+     - ``tests/test_review_cases.py`` runs the DC sweep. ``tests/test_transfer.py`` (``test_chain_limit_of_inv_1_at_0v40_lies_below_vx``) finds the chain limit of inv_1 at 0.4 V with four stages at 0.162 V against a VX of 0.181 V, and one more stage moves it by less than 0.1 mV. The glitch decks judge at the end of the chain, with one more inverter as its load (``tests/test_glitch.py``, ``test_bisection_finds_the_receivers_threshold`` against a behavioural chain end, within VDD/4096), and the wide end of every table is the chain limit (R5).
    * - 2
      - One width axis for all loads leaves out the narrow glitches that pass into light loads.
-     - Not built yet, listed as ``ovmargin:noise:width-axis``.
-     - The width axis will start at the lightest load's narrowest propagating width, and a point whose glitch cannot propagate at any height will hold a defined immune value that lookup, refinement and playback treat alike.
+     - Built. The immune edge runs diagonally across every table and sets its cost (``doc/noise_method.md``, Refinement).
+     - ``tests/test_glitch.py``: ``test_width_axis_starts_at_the_lightest_loads_narrowest_width`` on a case whose heaviest load's narrowest width is 15 times wider, ``test_immune_point_holds_vdd`` in ngspice, and ``test_immune_points_count_as_vdd_in_the_midpoint_check``. ``tests/test_playback.py``: ``test_immune_entry_counts_as_vdd`` for lookup and ``test_immune_on_both_sides_passes`` for playback.
    * - 3
      - Only the CI sample's noise tables are played back, so a wrong table of another cell reaches ``lib/``.
-     - Not built yet, listed as ``ovmargin:noise:playback-all``.
-     - ``make lib`` will play back every noise table and leave out and list each cell that misses, and the CI noise sample will gain a positive-unate arc with several side states.
+     - Built. ``make noise-lib`` plays back every table of each cell's written view and copies only the cells whose playback passed into ``lib/``, listing the others. The sample holds fa_1 A to COUT, positive unate with two side states.
+     - ``tests/test_noise_view.py`` (``test_merge_of_played_views_leaves_out_a_miss_and_an_unplayed_cell``) and the fault ``noise_when_misplaced`` in ``signoff/sky130hd.toml``.
    * - 4
      - A tree round trip cannot see a statement that the parser loses, because it is missing on both sides.
      - Fixed.

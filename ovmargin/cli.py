@@ -39,6 +39,18 @@ def command_transfer(args):
               f"{len(refused)} refused")
 
 
+def command_glitch(args):
+    from .noise.glitch import GlitchError, measure_cell
+    kit = kits.load(args.kit)
+    try:
+        result = measure_cell(kit, kits.parse_corner(args.corner), args.cell, args.kit_lib, args.build, args.arc,
+                              args.workers)
+    except GlitchError as error:
+        sys.exit(f"ovmargin glitch: {args.cell}: {' '.join(str(error).split())}")
+    print(f"{args.cell} at {args.corner}: {len(result['groups'])} glitch tables, {len(result['left_out'])} left out, "
+          f"{result['runs']} decks and {result['points']} transients simulated")
+
+
 def command_benchmark(args):
     from .noise.margins import benchmark
     record = benchmark(kits.load(args.kit), kits.parse_corner(args.corner), args.build)
@@ -174,6 +186,15 @@ def main(argv=None):
     if argv[:1] and argv[0] in REPORTS:
         from .report.noise_margins import main as report
         return report(argv)
+    if argv[:1] == ["noise-tables"]:
+        from .report.noise_tables import main as noise_tables
+        return noise_tables(argv)
+    if argv[:1] == ["noise-view"]:
+        from .noise.view import main as noise_view
+        return noise_view(argv)
+    if argv[:1] == ["playback"]:
+        from .noise.playback import main as playback
+        sys.exit(playback(argv[1:]))
 
     parser = argparse.ArgumentParser(prog="ovmargin")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -212,6 +233,16 @@ def main(argv=None):
     # listed for --help; main hands them to ovmargin.report.noise_margins before parsing
     sub.add_parser("noise-report", help="Markdown tables of the transfer-curve figures, benchmark and loop check")
     sub.add_parser("butterfly", help="PNG of the NAND2/NOR2 butterfly of the benchmark's least pairing")
+    sub.add_parser("noise-view", help="noise view of one cell from its timing view and noise results, or their merge")
+    sub.add_parser("noise-tables", help="Markdown table of the glitch tables and their playback")
+    sub.add_parser("playback", help="noise tables of written views against direct ngspice bisection; exits 1 on a miss")
+
+    step = sub.add_parser("glitch", help="glitch propagation tables of one cell at one corner")
+    corner_arguments(step)
+    step.add_argument("--cell", required=True)
+    step.add_argument("--kit-lib", required=True)
+    step.add_argument("--arc", action="append", metavar="PIN:OUTPUT", help="only these arcs (a sample)")
+    step.set_defaults(run=command_glitch)
 
     step = sub.add_parser("subset", help="a library with only the named cells and the templates they use")
     step.add_argument("-o", "--out", required=True)

@@ -234,7 +234,8 @@ def test_verilog_gives_every_pin_a_port():
 
 # OPENSTA ON THE COMMITTED VIEWS
 
-VIEWS = sorted((ROOT / "lib").glob("*/*/*_ovmargin_*.lib"))
+# the timing views; the noise views hold the same cells with noise tables added (tests/test_noise_view.py)
+VIEWS = sorted(path for path in (ROOT / "lib").glob("*/*/*_ovmargin_*.lib") if not path.stem.endswith("_noise"))
 
 
 def view_dump(paths, library, cells, folder):

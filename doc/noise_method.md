@@ -1,6 +1,6 @@
 # Static noise method
 
-The static half of the noise characterisation takes one DC transfer curve for every input pin, output and sensitising side state of a cell, and derives the figures of that curve, the DC limit of a chain of reference inverters behind it, and the NAND2/NOR2 benchmark margin. The glitch tables build on these figures and are not built yet.
+The static half of the noise characterisation takes one DC transfer curve for every input pin, output and sensitising side state of a cell, and derives the figures of that curve, the DC limit of a chain of reference inverters behind it, and the NAND2/NOR2 benchmark margin. The glitch tables below build on these figures.
 
 ## Transfer deck
 
@@ -50,3 +50,31 @@ The benchmark takes the kit's NAND2 curves with each pin swept and the other at 
 The square is checked by a second simulation (`ovmargin/noise/loop.py`, `ovmargin/spice/templates/loop_bisect.sp`). Two copies of an arc, or the benchmark's NAND2 and NOR2 in their least pairing, form a loop with a DC noise source in series with each input. Each source pushes its input away from that input's quiet level in the loop state being tested. The deck starts in the state by `.ic`, ramps both sources to `vn` over 50 FO4 delays of the corner and holds them for 2000 more, then reads the loop's output. It is lost when it has come within 10% of VDD of its far rail, kept when it is still on its own half, and undecided otherwise, which is an error. After a check that `vn = 0` keeps the state and `vn = VDD` loses it, 15 bisection steps run in the control block. The bracket reaches up to VDD because the high lobe of a rising curve with a low switching point can be wider than VDD/2 (a2bb2o_1 B1 at 0.4 V).
 
 The hold covers the slow escape of a loop just past its fold. Ideal tanh gates with an RC of one unit flip after 280 units at 10 uV past the fold and after 870 units at 1 uV. `ovmargin loopcheck` runs each of the kit's `loop_checks` arcs and the benchmark's least pairing in both states, and fails when a loop figure and the square of the same lobe differ by more than 2 mV. `make noise-dc` runs it at tt_025C_0v40, and CI runs it on sky130 nand2_1 A at tt_025C_0v40 as an accuracy gate.
+
+## Glitch tables
+
+A glitch table gives, for each bump width and load, the height of the smallest input bump that still propagates through the cell. `noise_immunity_low` holds bumps that rise from a quiet low input and `noise_immunity_high` bumps that fall from a quiet high input. The other inputs sit at the side state of the transfer curve.
+
+### Deck
+
+Each table of one side state is one deck (`ovmargin/spice/templates/glitch_height.sp`, rendered by `ovmargin/noise/glitch.py`), so the models load once per table. The cell's output drives the kit's reference inverter chain of `chain_stages` stages and one more inverter as the last stage's load. The net's total capacitance is the load index. It is made of the first inverter's input capacitance, from the corner's FO4 run (`build/KIT/CORNER/fo4.json`, 1.3907 fF for sky130 inv_1 at 0.4 V), and a capacitor `cload` for the rest. The deck's comment names the file and run that gave the capacitance. Because the capacitance comes from the FO4 run and not from the inverter's timing view, a corner where inv_1 has no timing view (sky130 at 0.3 V) still gets its decks.
+
+The bump is a triangle from the quiet level, `width` wide at half height. Every transient runs for twice the width plus 10 FO4 delays scaled by the load over four inverter inputs, with the largest time step a hundredth of the width. The deck reads the least and greatest voltage at the end of the chain. A bump propagates when that end comes within 10% of VDD of the rail opposite to its quiet level, and dies otherwise.
+
+The control block sets `h`, `w` and `cl` with `alterparam` and `reset` for each point, and bisects the height 12 times between 0 and the bracket's top, which resolves VDD/4096 (0.1 mV at 0.4 V). The top is the height found at the same load and the next narrower width, because the height falls as the width grows, or VDD at the first width. Before the steps, a bump of zero height must die and a bump at the top must propagate. A zero-height bump that propagates is an error. When the top is VDD and a full-supply bump dies, the point is immune and holds VDD. Any other top that does not propagate fails the point, naming it.
+
+ngspice's `echo` prints six digits, so the deck prints each step's height and the chain end's extreme, and Python replays the bisection at full precision with the same rule. A printed height that differs from the one the replay asks for, or a missing or unparsed line, is an error for the table.
+
+### Axes
+
+The width axis starts at the narrowest width at which a full-supply bump propagates into the lightest load, found by a log-scale bisection of the width over 10 steps between 0.1 and 100 FO4 delays. The widths then double. On nand2_1 A at 0.4 V the height falls as a function of the width over the load's own narrowest width, about 55 mV for each factor of e near the narrow end (8 mV from 1.0 to 1.1 times, 47 mV to 2 times, 146 mV to 15 times, the same within 4 mV at 1.39 and 24.0 fF). The midpoint of a doubling interval is then about 3 mV off a straight line, where a ratio of 2.5 is 5.6 mV off. Heavier loads are immune at the narrow end of the axis.
+
+The wide end of a table is the DC chain limit of the transfer step. It is the `low_to_high` limit for `noise_immunity_low` and VDD less the `high_to_low` limit for `noise_immunity_high`. The grid's first deck stops at the first width where every load lies within 5 mV of that value, and the axis ends there. Its last row is therefore within 5 mV of the DC value by construction, and the playback checks that row again on the written view.
+
+The load axis starts with one inverter input and three loads of the kit's own index for the arc, picked near a geometric series up to the index's largest load (1.39, 9.13, 24.0 and 166.6 fF for nand2_1).
+
+### Refinement
+
+All side states of one pin and table share one grid, so that the default group's lowest height is taken point by point. Each round probes the midpoint of every interval along each axis and the centre of every cell, with two transients at the bilinear value plus and minus 5 mV. A probe fails unless the lower bump dies and the higher one propagates. An immune grid point enters the bilinear value as VDD. A failed edge probe splits its own interval, and a failed centre splits both of its intervals when neither is split already. A new point is bisected like the first grid, from its narrower neighbour. Refinement stops after six rounds of probes, or earlier when a round would take the grid past 600 points. A table that is still off leaves its pin and table out, with the worst of its failed probes bisected in full.
+
+The grid's cost comes from the immune edge. Where a heavier load just stops propagating, the height rises to VDD and stays there, and a bilinear table cannot follow that bend between two grid lines. The bend runs diagonally across the table, from the narrowest width at the lightest load to about 50 times that width at the heaviest, so every split along it adds a whole row or column.
