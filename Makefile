@@ -95,7 +95,7 @@ $(BUILD)/noise/%.played: $(BUILD)/noise/%.view
 	fi
 	touch $@
 
-# The CI sample writes the noise views of nand2_1 and of fa_1 A to COUT from the committed glitch
+# The CI sample writes the noise views of nand2_1 and of fa_1 B to COUT from the committed glitch
 # tables, with this run's transfer figures and timing views, and plays them back cell by cell, an
 # accuracy gate. A table costs thousands of transients, so CI does not rebuild the glitch tables.
 NAND = sky130_fd_sc_hd__nand2_1

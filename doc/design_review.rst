@@ -97,7 +97,7 @@ Second review
      - ``tests/test_glitch.py``: ``test_width_axis_starts_at_the_lightest_loads_narrowest_width`` on a case whose heaviest load's narrowest width is 15 times wider, ``test_immune_point_holds_vdd`` in ngspice, and ``test_immune_points_count_as_vdd_in_the_midpoint_check``. ``tests/test_playback.py``: ``test_immune_entry_counts_as_vdd`` for lookup and ``test_immune_on_both_sides_passes`` for playback.
    * - 3
      - Only the CI sample's noise tables are played back, so a wrong table of another cell reaches ``lib/``.
-     - Built. ``make noise-lib`` plays back every table of each cell's written view and copies only the cells whose playback passed into ``lib/``, listing the others. The sample holds fa_1 A to COUT, positive unate with two side states.
+     - Built. ``make noise-lib`` plays back every table of each cell's written view and copies only the cells whose playback passed into ``lib/``, listing the others. The sample holds fa_1 B to COUT, positive unate with two side states.
      - ``tests/test_noise_view.py`` (``test_merge_of_played_views_leaves_out_a_miss_and_an_unplayed_cell``) and the fault ``noise_when_misplaced`` in ``signoff/sky130hd.toml``.
    * - 4
      - A tree round trip cannot see a statement that the parser loses, because it is missing on both sides.
@@ -145,3 +145,41 @@ Review of the second plan
      - medium
      - The least over both lobes and all four pairings.
      - ``tests/test_curves.py`` picks the least over both lobes and all four pairings with unequal values in both orders. On sky130 at tt_025C_0v30 ``ovmargin benchmark`` gives 45.44 mV for NAND2 A with NOR2 B and 45.96 mV for B with B (``doc/noise_margins.md``).
+
+Review of the third plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R18
+     - A width axis that ended at tens of milliseconds left the heaviest load 63 mV above its DC chain value, and a time step bounded by the cell's edge cost 4.6 s a bisection step at 20 ms.
+     - high
+     - The glitch decks step at a hundredth of the bump width, and the width axis runs until every load lies within 5 mV of the DC value.
+     - ``tests/test_glitch.py`` (``test_deck_steps_at_a_hundredth_of_the_bump_width``) renders the step. The nand2_1 tables at tt_025C_0v40 end between 0.79 and 1.37 s, and their wide ends lie 2.7 to 4.4 mV from the DC value in the playback of the committed view (``doc/noise_tables.md``). The wide-end comparison runs on the sample in CI (R5).
+   * - R19
+     - ebufn_4's TE_B table cannot bracket, because a disabled output drifts on leakage and a bump of zero height "propagates" at light loads.
+     - medium
+     - The enable deck measures the drift time per load and bounds the width axis and the window by it.
+     - Belongs to the tri-state step. ebufn_4 has no timing view at 0.4 V and so no noise view (``signoff/pending``).
+   * - R20
+     - a2bb2o_1 B1's three side states give identical heights, so a fault confined to one ``when`` would play back clean.
+     - medium
+     - The sample's multi-state pin is chosen by measurement, and a planted fault moves a state's tables under another ``when``.
+     - fa_1 B to COUT is the sample's multi-state pin (``doc/ci.md`` gives the measured difference of its states). The fault ``noise_when_misplaced`` in ``signoff/sky130hd.toml`` runs the sample's playback, which fails naming the arc, ``when`` and table.
+   * - R21
+     - The chain's load took the inverter's input capacitance from its timing view, which sky130 inv_1 lacks at 0.3 V.
+     - medium
+     - The capacitance comes from the pin-capacitance run of the corner's FO4 deck.
+     - ``tests/test_glitch.py`` (``test_deck_at_0v30_takes_the_inverter_input_from_the_fo4_run``) renders the 0.3 V deck of a2bb2o_1 B1 with 1.3871 fF from the committed ``fo4.json`` of tt_025C_0v30, and the deck names that file and its run.
+   * - R22
+     - Playback that reads tables from memory or the cache never sees a writer fault.
+     - medium
+     - Playback parses the written noise view with our Liberty reader, and ``make noise-lib`` copies a view to ``lib/`` only after its playback passes.
+     - The fault ``noise_tables_exchanged`` in ``signoff/sky130hd.toml`` rewrites the sample's views with the tables exchanged, and ``ovmargin playback`` fails on every table of nand2_1, naming arc, ``when`` and table.

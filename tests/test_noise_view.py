@@ -197,8 +197,14 @@ def timing_part(library):
 
 @pytest.mark.parametrize("cell", [NAND, FA])
 def test_timing_part_is_unchanged(cell, tmp_path):
-    written = liberty.read(write_cell(*inputs(cell), KIT, CORNER, tmp_path / f"{cell}.lib"))
+    timing = tmp_path / "timing" / f"{cell}.lib"
+    timing.parent.mkdir()
+    timing.write_bytes(inputs(cell)[0].read_bytes())
+    written = liberty.read(write_cell(timing, *inputs(cell)[1:], KIT, CORNER, tmp_path / f"{cell}.lib"))
     assert liberty.write(timing_part(written)) == liberty.write(timing_part(liberty.read(inputs(cell)[0])))
+
+    # the noise step leaves the timing view byte for byte as it was
+    assert timing.read_bytes() == inputs(cell)[0].read_bytes()
 
 
 def test_merged_view_reads_in_opensta_and_yosys(tmp_path):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import liberty
 from ..liberty import Attr, Comment, Complex, Group, LibertyError, Value
-from ..timing.view import assemble, fmt, listing
+from ..timing.view import assemble, fmt, listing, lookup_table
 
 COMMAND = "noise-view"
 TABLES = ("noise_immunity_high", "noise_immunity_low")
@@ -250,13 +250,7 @@ def template(rows, columns):
 
 
 def table(kind, widths, loads, values):
-    group = Group(kind, [Value(template_name(len(widths), len(loads)), quoted=True)])
-    group.append(Complex("index_1", [listing(widths)]))
-    group.append(Complex("index_2", [listing(loads)]))
-    rows = [Value(", ".join(fmt(value) for value in row), quoted=True, br=True) for row in values]
-    rows[-1].br = False
-    group.append(Complex("values", rows))
-    return group
+    return lookup_table(kind, template_name(len(widths), len(loads)), widths, loads, values)
 
 
 def figure_nodes(record, voltage_unit, cell, where):

@@ -1,7 +1,8 @@
 import argparse
-import json
 import sys
 from pathlib import Path
+
+from ..noise.view import NoiseViewError, load_json
 
 COLUMNS = ("cell", "arc", "table", "when", "widths x loads", "refinements", "narrowest width (us)",
            "widest (ms)", "wide end (mV)", "DC chain value (mV)", "wide end off (mV)", "playback worst (mV)",
@@ -14,11 +15,9 @@ class ReportError(Exception):
 
 def load(path, what):
     try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise ReportError(f"cannot read the {what} {path}: {error.strerror or error}") from None
-    except json.JSONDecodeError as error:
-        raise ReportError(f"the {what} {path} is not JSON ({error})") from None
+        return load_json(path, Path(path).stem, what)
+    except NoiseViewError as error:
+        raise ReportError(str(error)) from None
 
 
 def playback_rows(record, cell, arc, table, when):

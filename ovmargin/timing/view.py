@@ -120,9 +120,13 @@ def template_name(rows, columns):
 
 
 def table(kind, slews, loads, values):
-    group = Group(kind, [Value(template_name(len(slews), len(loads)), quoted=True)])
-    group.append(Complex("index_1", [listing(slews)]))
-    group.append(Complex("index_2", [listing(loads)]))
+    return lookup_table(kind, template_name(len(slews), len(loads)), slews, loads, values)
+
+
+def lookup_table(kind, template, first, second, values):
+    group = Group(kind, [Value(template, quoted=True)])
+    group.append(Complex("index_1", [listing(first)]))
+    group.append(Complex("index_2", [listing(second)]))
     rows = [Value(", ".join(fmt(value) for value in row), quoted=True, br=True) for row in values]
     rows[-1].br = False
     group.append(Complex("values", rows))

@@ -24,9 +24,11 @@ Set up and build the 0.4 V timing view of the sky130 cells, then run the tests a
 | --- | --- |
 | `make KIT=sky130hd CORNER=tt_025C_0v40 views` | FO4 ratio, per-cell views under `build/KIT/CORNER/cells/`, merged view `build/KIT/CORNER/KIT_ovmargin_CORNER.lib` |
 | `make KIT=sky130hd CORNER=tt_025C_0v40 noise-dc` | transfer curves of every studied and mapping cell with their figures and chain limits (`build/KIT/CORNER/noise/CELL.json`), the NAND2/NOR2 benchmark, and at tt_025C_0v40 the closed-loop check of the largest square, which fails on a miss of more than 2 mV |
+| `make KIT=sky130hd CORNER=tt_025C_0v40 noise` | glitch tables of each cell (`build/KIT/CORNER/noise/glitch/CELL.json`), its noise view (`build/KIT/CORNER/noise/CELL.lib`, the timing view with the `noise_immunity_high` and `noise_immunity_low` tables and the transfer figures added) and their merge `KIT_ovmargin_CORNER_noise.lib`; a cell whose timing view or a table is left out is listed with the reason |
 | `make KIT=... CORNER=... lib` | copies the merged view and the per-cell files into `lib/KIT/CORNER/` |
+| `make KIT=... CORNER=... noise-lib` | plays back every table of each cell's noise view against direct bisection (`ovmargin playback`), copies the views and glitch tables of the cells that pass into `lib/KIT/CORNER/noise/`, lists the others, and merges the committed cell views |
 | `make test` | pytest |
-| `make sample` | rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 with its transfer deck and closed-loop check, sg13g2_inv_1 at tt_025C_1v20, INVx1_ASAP7_75t_R at tt_025C_0v40) on two cores, from an empty cache, against its counts of simulated decks and points per kit |
+| `make sample` | rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 with its transfer deck and closed-loop check, the noise views of nand2_1 and of fa_1 B to COUT written from the committed glitch tables and played back, sg13g2_inv_1 at tt_025C_1v20, INVx1_ASAP7_75t_R at tt_025C_0v40) on two cores, from an empty cache, against its counts of simulated decks and points per kit |
 | `make check` | the sample, then `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml` |
 | `make ci` | `test` and `check`, then prints `signoff/pending` |
 | `make roundtrip` | parses, writes and reparses every shipped Liberty file of the three kits and writes `doc/liberty_round_trip.md` (a user's run, not CI's) |
@@ -52,3 +54,7 @@ After `make noise-dc` at each corner of a kit, `ovmargin noise-report` writes th
     ovmargin butterfly --build build/sky130hd/tt_025C_0v40 --out doc/figures/butterfly_sky130hd_tt_025C_0v40.png
 
 The method is in `doc/noise_method.md`.
+
+`ovmargin playback` reads written noise views, bisects each table directly in ngspice at three points off its grid, and exits 1 when a point is more than 10 mV off or a table's widest row lies more than 5 mV from its DC chain value. `ovmargin noise-tables` writes `doc/noise_tables.md` from the glitch files and playback records:
+
+    ovmargin playback --view build/sky130hd/tt_025C_0v40/noise/sky130_fd_sc_hd__nand2_1.lib --kit sky130hd --corner tt_025C_0v40 --build build/sky130hd/tt_025C_0v40 --kit-lib build/sky130hd/kit.lib

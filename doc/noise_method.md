@@ -75,6 +75,16 @@ The load axis starts with one inverter input and three loads of the kit's own in
 
 ### Refinement
 
-All side states of one pin and table share one grid, so that the default group's lowest height is taken point by point. Each round probes the midpoint of every interval along each axis and the centre of every cell, with two transients at the bilinear value plus and minus 5 mV. A probe fails unless the lower bump dies and the higher one propagates. An immune grid point enters the bilinear value as VDD. A failed edge probe splits its own interval, and a failed centre splits both of its intervals when neither is split already. A new point is bisected like the first grid, from its narrower neighbour. Refinement stops after six rounds of probes, or earlier when a round would take the grid past 600 points. A table that is still off leaves its pin and table out, with the worst of its failed probes bisected in full.
+All side states of one pin and table share one grid, so that the default group's lowest height is taken point by point. Each round probes the midpoint of every interval along each axis and the centre of every cell, with two transients at the bilinear value plus and minus 5 mV. A probe fails unless the lower bump dies and the higher one propagates. An immune grid point enters the bilinear value as VDD. A failed edge probe splits its own interval, and a failed centre splits both of its intervals when neither is split already. A new point is bisected like the first grid, from its narrower neighbour. Refinement stops after six rounds of probes, or earlier when a round would take the grid past 1000 points. A table that is still off leaves its pin and table out, with the worst of its failed probes bisected in full.
 
 The grid's cost comes from the immune edge. Where a heavier load just stops propagating, the height rises to VDD and stays there, and a bilinear table cannot follow that bend between two grid lines. The bend runs diagonally across the table, from the narrowest width at the lightest load to about 50 times that width at the heaviest, so every split along it adds a whole row or column.
+
+### Noise view
+
+`ovmargin noise-view` writes each cell's noise view from its timing view, its glitch file and its transfer record (`ovmargin/noise/view.py`). It keeps the timing view's cell and adds to each combinational timing group the two tables over the template `ovm_noise_RxC` (`input_noise_width` in the library's time unit, `total_output_net_capacitance` in its load unit), and the transfer figures of that side state as float attributes (`ovm_vil`, `ovm_vih`, `ovm_vol`, `ovm_voh`, `ovm_av`, `ovm_nml`, `ovm_nmh`, `ovm_nm`, `ovm_chain_low_to_high`, `ovm_chain_high_to_low`) that the header declares with `define`. A pin with one side state keeps its one timing group without `when`. A pin with several gets its states' tables in their own groups, and the default group holds the lowest height of the states at every grid point. A figure that the transfer step left out is replaced by a comment that gives the reason. A sample view of part of a cell names its arcs in the cell attribute `ovm_noise_arcs`, and its other groups hold no noise tables.
+
+A cell whose timing view is left out at the corner, or one of whose tables is left out, gets `CELL.missing` with the reason instead of a view, and the merge lists it. OpenSTA and Yosys read the views with no warning, and OpenSTA's arcs of the noise view equal those of the timing cell files (`tests/test_noise_lib.py`).
+
+### Playback
+
+`ovmargin playback` parses each written view and, for each pin, output and table, picks three points off the grid with a seed drawn from their names. The first lies in the last width interval, the second in the last load interval, and the third anywhere. Each point lies 10% to 40% of the way into its interval from either end, so it is never a grid point or a midpoint that refinement probed. At every point the table's bilinear value is compared with a bisection of 12 steps from VDD by the same deck and rule, in every side state. A default group is compared with the lowest direct height of its states. A point more than 10 mV off, or one with no direct height, is a miss. The widest row of each table that carries its chain limits must also lie within 5 mV of its DC chain value. The command prints every point and exits 1 on any miss. `make noise-lib` copies a cell's view to `lib/` only when its record holds no miss, and CI plays back the sample's views as an accuracy gate.
