@@ -308,3 +308,36 @@ def test_playback_reads_the_sample_arcs_of_a_partial_view(tmp_path):
         edited_view.write_text(text.replace(old, new))
         with pytest.raises(PlaybackError, match=message):
             read_tables(edited_view)
+
+
+def test_sample_keeps_the_table_that_passed_and_names_it(tmp_path):
+    def drop_low(data):
+        data["groups"] = [group for group in data["groups"] if group["table"] != "noise_immunity_low"]
+        data["left_out"] = [{"pin": "A", "output": "COUT", "table": "noise_immunity_low",
+                             "reason": "midpoints still off at 37 widths and 22 loads"}]
+    path = tmp_path / f"{FA}.lib"
+    path.write_text(liberty.write(view(FA, glitch=edited(inputs(FA)[1], tmp_path, drop_low))))
+    text = path.read_text()
+    assert 'ovm_noise_arcs : "A:COUT:noise_immunity_high";' in text
+    assert "/* A:COUT noise_immunity_low left out: midpoints still off at 37 widths and 22 loads */" in text
+    tables = read_tables(path)
+    assert {table.table for table in tables} == {"noise_immunity_high"} and len(tables) == 3
+
+    # a table named but absent, or present but not named, fails
+    for old, new, message in (('"A:COUT:noise_immunity_high"', '"A:COUT"', "has no noise_immunity_low"),
+                              ('"A:COUT:noise_immunity_high"', '"A:COUT:noise_immunity_low"',
+                               "holds noise_immunity_high, which ovm_noise_arcs does not name"),
+                              ('"A:COUT:noise_immunity_high"', '"A:COUT:high"', "neither PIN:OUTPUT nor"),
+                              ('"A:COUT:noise_immunity_high"',
+                               '"A:COUT:noise_immunity_high A:COUT:noise_immunity_high"', "names a table of A:COUT twice")):
+        changed = tmp_path / "changed.lib"
+        changed.write_text(text.replace(old, new))
+        with pytest.raises(PlaybackError, match=message):
+            read_tables(changed)
+
+
+def test_left_out_table_outside_the_sample_fails(tmp_path):
+    def foreign(data):
+        data["left_out"] = [{"pin": "B", "output": "COUT", "table": "noise_immunity_low", "reason": "off"}]
+    with pytest.raises(NoiseViewError, match="left-out table B:COUT noise_immunity_low .* is no table of the sample"):
+        view(FA, glitch=edited(inputs(FA)[1], tmp_path, foreign))

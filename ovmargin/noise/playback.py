@@ -149,7 +149,7 @@ def read_tables(path):
     for cell in library.cells():
         named = cell.attr(SAMPLE_ATTRIBUTE)
         if named is not None:
-            samples[cell.name] = set(named.text.split())
+            samples[cell.name] = _sample_tables(named.text, f"{path}: {cell.name}")
     seen = defaultdict(set)
 
     tables = []
@@ -179,7 +179,12 @@ def read_tables(path):
                                             f"{' '.join(sorted(sample))}")
                     continue
                 seen[cell.name].add(f"{related_pin}:{pin.name}")
-            for name in TABLES:
+            kinds = TABLES if sample is None else sample[f"{related_pin}:{pin.name}"]
+            extra = sorted(set(noise) - set(kinds))
+            if extra:
+                raise PlaybackError(f"{path}: {cell.name} {related_pin} to {pin.name} when {when or '1'}: holds "
+                                    f"{', '.join(extra)}, which {SAMPLE_ATTRIBUTE} does not name")
+            for name in kinds:
                 where = f"{path}: {cell.name} {related_pin} to {pin.name} when {when or '1'} {name}"
                 if name not in noise:
                     raise PlaybackError(f"{where}: combinational timing group has no {name}")
@@ -190,7 +195,7 @@ def read_tables(path):
                                     values, vdd, view=str(path), chain=_chain(timing, header, where)))
 
     for cell, sample in samples.items():
-        absent = sorted(sample - seen[cell])
+        absent = sorted(set(sample) - seen[cell])
         if absent:
             raise PlaybackError(f"{path}: {cell}: arcs {' '.join(absent)} of {SAMPLE_ATTRIBUTE} have no "
                                 f"combinational timing group")
@@ -211,6 +216,24 @@ def read_tables(path):
             if table.when is None:
                 table.states = states
     return tables
+
+
+def _sample_tables(text, where):
+    """{PIN:OUTPUT: tables} of a partial view; an entry PIN:OUTPUT:TABLE names one table only."""
+    found = defaultdict(list)
+    for entry in text.split():
+        parts = entry.split(":")
+        if len(parts) == 2:
+            found[entry] += list(TABLES)
+        elif len(parts) == 3 and parts[2] in TABLES:
+            found[f"{parts[0]}:{parts[1]}"].append(parts[2])
+        else:
+            raise PlaybackError(f"{where}: {SAMPLE_ATTRIBUTE} entry {entry!r} is neither PIN:OUTPUT nor "
+                                f"PIN:OUTPUT:TABLE")
+    for arc, kinds in found.items():
+        if len(set(kinds)) != len(kinds):
+            raise PlaybackError(f"{where}: {SAMPLE_ATTRIBUTE} names a table of {arc} twice")
+    return {arc: tuple(kind for kind in TABLES if kind in kinds) for arc, kinds in found.items()}
 
 
 def _chain(timing, header, where):

@@ -98,23 +98,28 @@ def axis(values, cell, where):
 
 
 def glitch_tables(path, cell, kit_name, corner_name):
-    """{(pin, output, kind): NoiseTable} and the sample's arcs (None for every arc) of a glitch file."""
+    """{(pin, output, kind): NoiseTable}, the sample's arcs (None for every arc) and the sample's
+    left-out tables {(pin, output, kind): reason} of a glitch file."""
     data = require(load_json(path, cell, "glitch file"), GLITCH_KEYS, cell, f"glitch file {path}")
     check_run(data, cell, kit_name, corner_name, f"glitch file {path}")
-
-    # The flow lists a cell with left-out arcs instead of writing a partial view.
-    if data["left_out"]:
-        reasons = []
-        for arc in data["left_out"]:
-            arc = require(arc, ("pin", "output", "table", "reason"), cell, f"a left_out arc of {path}")
-            reasons.append(f"{arc['pin']}:{arc['output']} {arc['table']} ({arc['reason']})")
-        raise LeftOut(f"{cell}: no noise view, arcs left out of the glitch tables: {'; '.join(reasons)}")
-
-    vdd = number(data["vdd"], cell, f"vdd of {path}")
     arcs = data["arcs"]
     if arcs is not None and (not isinstance(arcs, list) or not all(isinstance(arc, str) for arc in arcs)
                              or len(set(arcs)) != len(arcs)):
         raise NoiseViewError(f"{cell}: arcs of {path} is neither null nor a list of distinct PIN:OUTPUT")
+
+    # The flow lists a cell with left-out tables instead of writing a partial view. A sample view
+    # keeps the tables that passed and names them.
+    left = {}
+    if not isinstance(data["left_out"], list):
+        raise NoiseViewError(f"{cell}: left_out of {path} is not a list")
+    for arc in data["left_out"]:
+        arc = require(arc, ("pin", "output", "table", "reason"), cell, f"a left_out arc of {path}")
+        left[(arc["pin"], arc["output"], arc["table"])] = arc["reason"]
+    if left and arcs is None:
+        reasons = [f"{pin}:{output} {kind} ({reason})" for (pin, output, kind), reason in left.items()]
+        raise LeftOut(f"{cell}: no noise view, arcs left out of the glitch tables: {'; '.join(reasons)}")
+
+    vdd = number(data["vdd"], cell, f"vdd of {path}")
 
     tables = {}
     if not isinstance(data["groups"], list):
@@ -151,7 +156,11 @@ def glitch_tables(path, cell, kit_name, corner_name):
                                      f"({where} differs from the group's)")
             states[when] = heights(state["values"], widths, loads, vdd, cell, where)
         tables[key] = NoiseTable(group["pin"], group["output"], group["table"], widths, loads, states)
-    return tables, arcs
+    for pin, output, kind in left:
+        if f"{pin}:{output}" not in arcs or kind not in TABLES or (pin, output, kind) in tables:
+            raise NoiseViewError(f"{cell}: left-out table {pin}:{output} {kind} of {path} is no table of the "
+                                 f"sample that the file lacks")
+    return tables, arcs, left
 
 
 def heights(values, widths, loads, vdd, cell, where):
@@ -320,7 +329,7 @@ def cell_view(timing_path, glitch_path, transfer_path, kit_name, corner_name):
     if any(child.values[0].text.startswith("ovm_") for child in library.complexes("define")):
         raise NoiseViewError(f"{name}: {timing_path} already defines figures, so it is no timing view")
 
-    tables, sample = glitch_tables(glitch_path, name, kit_name, corner_name)
+    tables, sample, left = glitch_tables(glitch_path, name, kit_name, corner_name)
     records = transfer_records(transfer_path, name, kit_name, corner_name)
 
     # arcs to fill
@@ -348,6 +357,8 @@ def cell_view(timing_path, glitch_path, transfer_path, kit_name, corner_name):
         filled = {}
         for kind in TABLES:
             found = tables.get((pin, output, kind))
+            if found is None and (pin, output, kind) in left:
+                continue
             if found is None:
                 raise NoiseViewError(f"{name}: timing group of pin {pin} to {output} has no {kind} group "
                                      f"in the glitch file")
@@ -378,8 +389,16 @@ def cell_view(timing_path, glitch_path, transfer_path, kit_name, corner_name):
     # A partial view names its arcs, so that playback asks tables of these arcs only.
     if sample is not None:
         at = next((index for index, child in enumerate(cell.children) if type(child) is not Attr), 0)
-        cell.children[at:at] = [comment(f"noise tables and figures of the sample arcs only: {', '.join(sample)}"),
-                                Attr(SAMPLE_ATTRIBUTE, Value(" ".join(sample), quoted=True))]
+        named = []
+        for arc in sample:
+            pin, _, output = arc.partition(":")
+            kept = [kind for kind in TABLES if (pin, output, kind) in tables]
+            if not kept:
+                raise NoiseViewError(f"{name}: sample arc {arc} has no table that passed")
+            named += [arc] if len(kept) == len(TABLES) else [f"{arc}:{kind}" for kind in kept]
+        notes = [comment(f"noise tables and figures of the sample arcs only: {', '.join(sample)}")]
+        notes += [comment(f"{pin}:{output} {kind} left out: {reason}") for (pin, output, kind), reason in left.items()]
+        cell.children[at:at] = notes + [Attr(SAMPLE_ATTRIBUTE, Value(" ".join(named), quoted=True))]
 
     # header
     header = liberty.header_only(library)
