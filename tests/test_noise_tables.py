@@ -42,3 +42,9 @@ def test_rows_give_the_wide_end_farthest_from_dc_and_the_worst_playback(tmp_path
 def test_table_without_playback_points_fails(tmp_path):
     with pytest.raises(ReportError, match="no point of .* A to COUT when B&!CIN noise_immunity_low"):
         render(files(tmp_path, [row("!B&CIN", 0.002), row("1", 0.0)]), "make noise", "sky130hd", "tt_025C_0v40")
+
+
+def test_cell_without_a_view_has_no_playback_column(tmp_path):
+    glitch, _ = files(tmp_path, [])[0]
+    lines = render([(glitch, "none")], "make noise", "sky130hd", "tt_025C_0v40").splitlines()
+    assert sum(line.endswith("| no view | 0 |") for line in lines) == 3

@@ -9,6 +9,9 @@ COLUMNS = ("cell", "arc", "table", "when", "widths x loads", "refinements", "nar
            "playback points")
 
 
+NO_VIEW = "none"  # in place of a playback record, for a cell whose view is left out
+
+
 class ReportError(Exception):
     pass
 
@@ -21,18 +24,20 @@ def load(path, what):
 
 
 def playback_rows(record, cell, arc, table, when):
+    if record is None:
+        return "no view", "0"
     rows = [row for row in record["rows"] if (row["cell"], row["arc"], row["table"], row["when"]) ==
             (cell, arc, table, when)]
     if not rows:
         raise ReportError(f"the playback record holds no point of {cell} {arc} when {when} {table}")
     if any(row["error"] is None for row in rows):
-        return "no direct height", len(rows)
-    return f"{max(abs(row['error']) for row in rows) * 1e3:.1f}", len(rows)
+        return "no direct height", str(len(rows))
+    return f"{max(abs(row['error']) for row in rows) * 1e3:.1f}", str(len(rows))
 
 
 def cell_rows(glitch_path, playback_path):
     data = load(glitch_path, "glitch file")
-    record = load(playback_path, "playback record")
+    record = None if playback_path == NO_VIEW else load(playback_path, "playback record")
     cell = data["cell"]
     rows = []
     for group in data["groups"]:
@@ -46,12 +51,12 @@ def cell_rows(glitch_path, playback_path):
             worst, count = playback_rows(record, cell, arc, group["table"], when)
             rows.append((cell, arc, group["table"], when, f"{len(widths)} x {len(loads)}", str(group["refinements"]),
                          f"{widths[0] * 1e6:.2f}", f"{widths[-1] * 1e3:.4g}", f"{wide * 1e3:.1f}",
-                         f"{state['dc'] * 1e3:.1f}", f"{(wide - state['dc']) * 1e3:+.1f}", worst, str(count)))
+                         f"{state['dc'] * 1e3:.1f}", f"{(wide - state['dc']) * 1e3:+.1f}", worst, count))
         if len(states) > 1:
             worst, count = playback_rows(record, cell, arc, group["table"], "1")
             rows.append((cell, arc, group["table"], "lowest over the states", f"{len(widths)} x {len(loads)}",
                          str(group["refinements"]), f"{widths[0] * 1e6:.2f}", f"{widths[-1] * 1e3:.4g}", "", "", "",
-                         worst, str(count)))
+                         worst, count))
     left = [(cell, f"{item['pin']} to {item['output']}", item["table"], item["reason"]) for item in data["left_out"]]
     return rows, left
 
@@ -91,7 +96,8 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the command that made the files")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--corner", required=True)
-    parser.add_argument("--cell", nargs=2, action="append", required=True, metavar=("GLITCH", "PLAYBACK"))
+    parser.add_argument("--cell", nargs=2, action="append", required=True, metavar=("GLITCH", "PLAYBACK"),
+                        help=f"a cell's glitch file and playback record, or {NO_VIEW} for a cell without a view")
     args = parser.parse_args(argv)
     try:
         Path(args.out).write_text(render(args.cell, args.run, args.kit, args.corner))
