@@ -75,10 +75,6 @@ A round trip, subset, merge or scale of a library is proven in OpenSTA as well a
 
 Two dumps of libraries in one unit are compared as text, except the `Library:` line, which names the first input after a merge. `report_dcalc` prints indices, table values, delays and slews in each library's own unit, but the driver waveform slew in command units, so across a unit change the numbers are converted to SI by each header's units and compared to the printed digits. Two numbers agree when they differ by no more than half a printed digit of each plus 2^-20 of the value, because OpenSTA holds table values as 32-bit floats and the two decimal texts may round to floats a few bits apart. Warnings are compared as message id, cell (found from the warning's line) and text, so a written kit file must draw exactly the warnings of its source, and our own views draw none.
 
-## Noise characterisation rules not built yet
+## Noise characterisation
 
-The noise view is not built. Its static half (transfer curves, their figures, the DC chain limit and the NAND2/NOR2 benchmark) is in `doc/noise_method.md`. The second review of the plan left three rules for the glitch tables, each a row in `signoff/pending`.
-
-- Propagation is judged at the end of a chain of reference inverters behind the loaded output, for characterisation, playback and the wide-bump height alike, because the 10% far-rail rule on the first output passes wide glitches that flip a chain. The path test adds a near-DC glitch.
-- The width axis starts at the narrowest propagating width of the lightest load. Where a heavier load cannot propagate a bump of any height, the entry holds a defined immune value that lookup, refinement and playback treat alike.
-- `make lib` plays back every noise table and leaves out and lists each cell that misses, and the CI noise sample includes a positive-unate arc with several side states.
+The transfer curves, glitch tables, noise view and playback are described in `doc/noise_method.md`, and the measured tables of sky130 at tt_025C_0v40 are in `doc/noise_tables.md`. The three rules that the second review added are built. Propagation is judged at the end of the reference chain. The width axis starts at the lightest load's narrowest propagating width, with VDD at immune points. `make noise-lib` plays back every table and copies only the cells that pass.
