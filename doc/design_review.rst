@@ -24,7 +24,7 @@ First review
      - Playback and path misses were to be pending rows, which end SIGNOFF OPEN with exit 0.
      - high
      - Playback, timed paths and path glitches exit non-zero on a miss and never stand in pending.
-     - ``ovmargin playback`` exits 1 on any miss, and ``make noise-sample-playback`` runs it in CI on the sample's noise views. Its three points per table reach a wrong entry only when one lands in a cell next to it, so the test that a 20 mV error in one ``noise_immunity_low`` entry fails CI is not met (``ovmargin:fault:noise-entry-20mv``).
+     - ``ovmargin playback`` exits 1 on any miss, and ``make noise-sample-playback`` runs it in CI on the sample's noise views. Its three points per table reach a wrong entry only when one lands in a cell next to it, so the sample's nand2_1 noise view, written in CI from the committed glitch tables, is also a ``[[rebuilt]]`` entry that must equal the committed view within 1%. The fault ``noise_entry_20mv`` in ``signoff/sky130hd.toml`` adds 20 mV to one entry of nand2_1 A's ``noise_immunity_low`` table, and the rebuilt check fails on that entry. A wrong height measured into the committed tables themselves is caught only where playback lands.
    * - R3
      - ebufn_4's enable pin was treated as an ordinary arc, and its floating output was read as a logic level.
      - high
