@@ -285,6 +285,10 @@ def test_merge_of_played_views_leaves_out_a_miss_and_an_unplayed_cell(tmp_path):
     (tmp_path / "glitch").mkdir()
     for cell in (NAND, FA):
         (tmp_path / "glitch" / f"{cell}.json").write_text(cell)
+    # an earlier copy of the cell that now misses goes
+    (tmp_path / "again" / "glitch").mkdir(parents=True)
+    (tmp_path / "again" / f"{FA}.lib").write_text("earlier")
+    (tmp_path / "again" / "glitch" / f"{FA}.json").write_text("earlier")
     cells, left = merge_views(paths, merged, require_playback=True, copy=tmp_path / "again")
     assert [path.name for path in (tmp_path / "again" / "glitch").iterdir()] == [f"{NAND}.json"]
     assert cells == [NAND] and left == [f"{FA}: playback missed 1 of 1 checks, the worst A to Y when 1 "

@@ -485,9 +485,13 @@ def merge_views(paths, out, require_playback=False, copy=None):
         raise NoiseViewError(f"{out}: {error}") from None
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(liberty.write(merged))
-    # each cell view with its glitch tables beside it
+    # each cell view with its glitch tables beside it; a cell left out loses an earlier copy
     if copy is not None:
         Path(copy).mkdir(parents=True, exist_ok=True)
+        for path in map(Path, paths):
+            if path not in merged_paths:
+                (Path(copy) / path.name).unlink(missing_ok=True)
+                (Path(copy) / "glitch" / f"{path.stem}.json").unlink(missing_ok=True)
         for path in merged_paths:
             (Path(copy) / path.name).write_bytes(path.read_bytes())
             tables = path.parent / "glitch" / f"{path.stem}.json"
