@@ -77,7 +77,7 @@ The load axis starts with one inverter input and three loads of the kit's own in
 
 All side states of one pin and table share one grid, so that the default group's lowest height is taken point by point. Each round probes the midpoint of every interval along each axis and the centre of every cell, with two transients at the bilinear value plus and minus 5 mV. A probe fails unless the lower bump dies and the higher one propagates. An immune grid point enters the bilinear value as VDD. A failed edge probe splits its own interval, and a failed centre splits both of its intervals when neither is split already. A new point is bisected like the first grid, from its narrower neighbour. Refinement stops after six rounds of probes, or earlier when a round would take the grid past 1000 points. A table that is still off leaves its pin and table out, with the worst of its failed probes bisected in full.
 
-The grid's cost comes from the immune edge. Where a heavier load just stops propagating, the height rises to VDD and stays there, and a bilinear table cannot follow that bend between two grid lines. The bend runs diagonally across the table, from the narrowest width at the lightest load to about 50 times that width at the heaviest, so every split along it adds a whole row or column. At sky130 tt_025C_0v40 the tables of inv_1, nand2_1 and nor2_1 passed after three to five refinements at 18 to 28 widths and 10 to 17 loads. nand2_1's four tables took 250 decks and 23166 transients. The `noise_immunity_low` tables of buf_1 A and fa_1 B to COUT were still off at the edge when the next refinement would have passed 1000 points, 24.4 and 9.6 mV at their worst midpoints (`doc/noise_tables.md`).
+The grid's cost comes from the immune edge. Where a heavier load just stops propagating, the height rises to VDD and stays there, and a bilinear table cannot follow that bend between two grid lines. The bend runs diagonally across the table, from the narrowest width at the lightest load to about 50 times that width at the heaviest, so every split along it adds a whole row or column. At sky130 tt_025C_0v40 the tables of inv_1, nand2_1 and nor2_1 passed after three to five refinements at 18 to 28 widths and 10 to 17 loads. nand2_1's four tables took 250 decks and 23166 transients. The `noise_immunity_low` tables of buf_1 A, fa_1 B to COUT and mux2i_2 S were still off at the edge when the next refinement would have passed 1000 points, 24.4, 9.6 and 23.8 mV at their worst midpoints (`doc/noise_tables.md`). mux2i_2's six grids of two states took 846 decks and 82542 transients.
 
 ### Noise view
 

@@ -6,6 +6,21 @@ Each row is one table of one side state. The narrowest width is the first of the
 
 | cell | arc | table | when | widths x loads | refinements | narrowest width (us) | widest (ms) | wide end (mV) | DC chain value (mV) | wide end off (mV) | playback worst (mV) | playback points |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__mux2i_2 | A0 to Y | noise_immunity_low | !A1&!S | 25 x 14 | 4 | 12.30 | 201.5 | 173.0 | 169.1 | +3.9 | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A0 to Y | noise_immunity_low | A1&!S | 25 x 14 | 4 | 12.30 | 201.5 | 159.6 | 156.2 | +3.4 | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A0 to Y | noise_immunity_low | lowest over the states | 25 x 14 | 4 | 12.30 | 201.5 |  |  |  | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A0 to Y | noise_immunity_high | !A1&!S | 22 x 14 | 4 | 54.61 | 223.7 | 235.5 | 230.9 | +4.6 | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A0 to Y | noise_immunity_high | A1&!S | 22 x 14 | 4 | 54.61 | 223.7 | 248.1 | 243.8 | +4.4 | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A0 to Y | noise_immunity_high | lowest over the states | 22 x 14 | 4 | 54.61 | 223.7 |  |  |  | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A1 to Y | noise_immunity_low | !A0&S | 25 x 14 | 4 | 12.21 | 200.1 | 173.0 | 169.1 | +3.9 | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A1 to Y | noise_immunity_low | A0&S | 25 x 14 | 4 | 12.21 | 200.1 | 159.6 | 156.2 | +3.4 | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A1 to Y | noise_immunity_low | lowest over the states | 25 x 14 | 4 | 12.21 | 200.1 |  |  |  | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A1 to Y | noise_immunity_high | !A0&S | 22 x 14 | 4 | 54.61 | 223.7 | 235.5 | 230.9 | +4.6 | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A1 to Y | noise_immunity_high | A0&S | 22 x 14 | 4 | 54.61 | 223.7 | 248.1 | 243.8 | +4.4 | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A1 to Y | noise_immunity_high | lowest over the states | 22 x 14 | 4 | 54.61 | 223.7 |  |  |  | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | S to Y | noise_immunity_high | !A0&A1 | 20 x 10 | 3 | 58.42 | 478.6 | 244.2 | 241.4 | +2.7 | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | S to Y | noise_immunity_high | A0&!A1 | 20 x 10 | 3 | 58.42 | 478.6 | 240.5 | 237.9 | +2.6 | no view | 0 |
+| sky130_fd_sc_hd__mux2i_2 | S to Y | noise_immunity_high | lowest over the states | 20 x 10 | 3 | 58.42 | 478.6 |  |  |  | no view | 0 |
 | sky130_fd_sc_hd__inv_1 | A to Y | noise_immunity_low | 1 | 22 x 12 | 3 | 10.25 | 1343 | 164.2 | 161.7 | +2.5 | 1.4 | 3 |
 | sky130_fd_sc_hd__inv_1 | A to Y | noise_immunity_high | 1 | 20 x 13 | 3 | 37.94 | 1243 | 242.0 | 238.3 | +3.7 | 0.3 | 3 |
 | sky130_fd_sc_hd__buf_1 | A to X | noise_immunity_high | 1 | 22 x 10 | 4 | 26.53 | 434.7 | 230.4 | 225.9 | +4.5 | no view | 0 |
@@ -25,5 +40,6 @@ Left out:
 
 | cell | arc | table | reason |
 | --- | --- | --- | --- |
+| sky130_fd_sc_hd__mux2i_2 | S to Y | noise_immunity_low | sky130_fd_sc_hd__mux2i_2 S to Y when A0&!A1 noise_immunity_low: midpoints still off at 39 widths and 21 loads, where refinement 4 would take the grid to 1836 points, past 1000; the worst at width 0.0001012 s, load 23.63 fF: direct 394.68 mV, interpolated 370.89 mV, off by 23.79 mV against 5 mV |
 | sky130_fd_sc_hd__buf_1 | A to X | noise_immunity_low | sky130_fd_sc_hd__buf_1 A to X when 1 noise_immunity_low: midpoints still off at 39 widths and 20 loads, where refinement 4 would take the grid to 1536 points, past 1000; the worst at width 7.728e-05 s, load 27.22 fF: direct 398.39 mV, interpolated 373.95 mV, off by 24.44 mV against 5 mV |
 | sky130_fd_sc_hd__fa_1 | B to COUT | noise_immunity_low | sky130_fd_sc_hd__fa_1 B to COUT when A&!CIN noise_immunity_low: midpoints still off at 37 widths and 22 loads, where refinement 5 would take the grid to 1148 points, past 1000; the worst at width 0.000164 s, load 43.92 fF: direct 400.00 mV, interpolated 390.41 mV, off by 9.59 mV against 5 mV |
