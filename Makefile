@@ -85,7 +85,7 @@ noise: $(foreach cell,$(CELLS),$(BUILD)/noise/$(cell).view)
 	$(OVM) noise-view --merge $(NOISE_VIEW) $(foreach cell,$(CELLS),$(BUILD)/noise/$(cell).lib)
 
 # Playback of every table of a cell's noise view against direct bisection. A miss leaves the
-# record CELL.playback.json behind, and `lib` leaves the cell out and lists it.
+# record CELL.playback.json behind, and `noise-lib` leaves the cell out and lists it.
 PLAYBACK = $(OVM) playback --kit $(KIT) --corner $(CORNER) --build $(BUILD) --kit-lib $(KITLIB)
 $(BUILD)/noise/%.played: $(BUILD)/noise/%.view
 	rm -f $(BUILD)/noise/$*.playback.json

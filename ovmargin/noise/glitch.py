@@ -903,11 +903,7 @@ class Playback:
             setting, tables = self.states(group)
             found = {}
             for member, table in zip(group, tables):
-                tasks = [Bisect(f"d{number}", width, load, setting.vdd) for number, (width, load) in enumerate(points)]
-                job = Job(table, tasks)
-                output = self.runner.run(render(setting, job))
-                result = read(setting, job, output)
-                found[member.when] = [result[task.name][0] for task in tasks]
+                found[member.when] = direct_heights(Decks(self.runner, setting), table, points)
             return found
         except (GlitchError, SpiceError, transfer.TransferError) as error:
             print(f"playback: no direct height for {group[0].cell} {group[0].pin} to {group[0].output} "
