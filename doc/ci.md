@@ -14,6 +14,7 @@
 | clean clone of 127599b, empty HOME, 2026-12-21, with the transfer deck and closed-loop check of nand2_1, whole run under `taskset -c 0,1` | 2 | 648 passed in 550 s | 122 decks and 4265 points simulated, 909 s; loop check of nand2_1 A within 0.005 mV in both states | 1529 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 | clean clone of b821e16, empty HOME, 2026-12-21, with the noise sample (views of nand2_1 and fa_1 B to COUT, played back), whole run under `taskset -c 0,1` while glitch runs used cores 2 to 7 | 2 | 728 passed in 468 s | 129 decks and 4518 points simulated, 569 s; playback of 21 points within 10 mV; both noise faults caught | 1111 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 | clean clone of 772defa, empty HOME, 2026-12-21, with the noise sample, the rebuilt noise view of nand2_1 and three noise faults, whole run under `taskset -c 0,1` while a glitch run used cores 2 to 7 | 2 | 728 passed in 433 s | 129 decks and 4518 points simulated, 760 s; playback of 21 points within 10 mV; the four faults caught | 1279 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
+| clean clone of e40fbaa, empty HOME, 2026-12-21, after playback's direct bisection went through `direct_heights`, whole run under `taskset -c 0,1` | 2 | 728 passed in 416 s | 129 decks and 4518 points simulated, 749 s; playback of 21 points within 10 mV; the four faults caught | 1253 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 
 Against the first run, which rebuilt nand2_1 alone in 388 s, sg13g2_inv_1 adds about 300 s.
 
