@@ -18,6 +18,7 @@ VIEW = $(BUILD)/$(KIT)_ovmargin_$(CORNER).lib
 LIBDIR = lib/$(KIT)/$(CORNER)
 
 # CI sample; each kit's counts are its simulated decks, then points (derived in doc/ci.md)
+SAMPLE_CORES = 0,1
 SAMPLE_KITS = sky130hd ihp-sg13g2 asap7
 SAMPLE_COUNTS_sky130hd = 96 3440
 SAMPLE_COUNTS_ihp-sg13g2 = 36 1220
@@ -28,7 +29,7 @@ SAMPLE_STEPS = $(MAKE) KIT=sky130hd CORNER=tt_025C_0v40 CELLS=sky130_fd_sc_hd__n
     $(MAKE) KIT=ihp-sg13g2 CORNER=tt_025C_1v20 CELLS=sg13g2_inv_1 views && \
     $(MAKE) KIT=asap7 CORNER=tt_025C_0v40 CELLS=INVx1_ASAP7_75t_R views
 
-.PHONY: views lib noise noise-lib noise-dc noise-sample noise-sample-view noise-sample-playback loop-sample test sample check ci clean roundtrip
+.PHONY: views lib noise noise-lib noise-dc noise-sample glitch-sample noise-sample-view noise-sample-playback loop-sample test sample check ci clean roundtrip
 
 views: $(VIEW)
 
@@ -95,25 +96,33 @@ $(BUILD)/noise/%.played: $(BUILD)/noise/%.view
 	fi
 	touch $@
 
-# The CI sample writes the noise views of nand2_1 and of fa_1 B to COUT from the committed glitch
-# tables, with this run's transfer figures and timing views, and plays them back cell by cell, an
-# accuracy gate. A table costs thousands of transients, so CI does not rebuild the glitch tables.
-# fa_1's tables were measured for B to COUT alone (ovmargin glitch --arc B:COUT), and its view
-# holds the one table that passed.
+# The CI sample rebuilds nand2_1 A's two glitch tables from ngspice, and signoff's [[rebuilt]]
+# compares the file with the committed one. The noise views of nand2_1 and of the multi-state pin
+# are written from the committed glitch files with this run's transfer figures and played back,
+# an accuracy gate. The committed nand2_1 file holds the same A tables as the sample's file
+# (tests/test_noise_lib.py). Prerequisites are order-only, so that a fault's copy of the build is
+# used as it stands and a fresh checkout makes what is missing.
 NAND = sky130_fd_sc_hd__nand2_1
-FA = sky130_fd_sc_hd__fa_1
-noise-sample: $(BUILD)/noise/$(NAND).done $(BUILD)/noise/$(FA).done $(BUILD)/fo4.json
+MULTI = sky130_fd_sc_hd__fa_1
+MULTI_ARC = B:COUT
+SAMPLE_GLITCH = $(BUILD)/noise/sample
+noise-sample:
+	$(MAKE) glitch-sample
 	$(MAKE) noise-sample-view
 	$(MAKE) noise-sample-playback
 
-noise-sample-view:
+glitch-sample: | $(BUILD)/noise/$(NAND).done $(BUILD)/fo4.json
+	$(OVM) glitch --kit $(KIT) --corner $(CORNER) --cell $(NAND) --kit-lib $(KITLIB) --build $(BUILD) --arc A:Y \
+	    --out $(SAMPLE_GLITCH)/$(NAND).json
+
+noise-sample-view: | $(BUILD)/cells/$(NAND).done $(BUILD)/noise/$(NAND).done $(BUILD)/noise/$(MULTI).done
 	$(OVM) noise-view --timing $(BUILD)/cells/$(NAND).lib --glitch $(LIBDIR)/noise/glitch/$(NAND).json \
 	    --transfer $(BUILD)/noise/$(NAND).json --kit $(KIT) --corner $(CORNER) --out $(BUILD)/noise/$(NAND).lib
-	$(OVM) noise-view --timing $(LIBDIR)/cells/$(FA).lib --glitch $(LIBDIR)/noise/sample/$(FA).json \
-	    --transfer $(BUILD)/noise/$(FA).json --kit $(KIT) --corner $(CORNER) --out $(BUILD)/noise/$(FA).lib
+	$(OVM) noise-view --timing $(LIBDIR)/cells/$(MULTI).lib --glitch $(LIBDIR)/noise/sample/$(MULTI).json \
+	    --transfer $(BUILD)/noise/$(MULTI).json --kit $(KIT) --corner $(CORNER) --out $(BUILD)/noise/$(MULTI).lib
 
-noise-sample-playback:
-	$(PLAYBACK) --view $(BUILD)/noise/$(NAND).lib $(BUILD)/noise/$(FA).lib --json $(BUILD)/noise/sample.playback.json
+noise-sample-playback: | $(KITLIB) $(BUILD)/fo4.json
+	$(PLAYBACK) --view $(BUILD)/noise/$(NAND).lib $(BUILD)/noise/$(MULTI).lib --json $(BUILD)/noise/sample.playback.json
 
 lib: views
 	mkdir -p $(LIBDIR)/cells
@@ -138,7 +147,7 @@ sample:
 	rm -rf build/sky130hd/tt_025C_0v40 build/ihp-sg13g2/tt_025C_1v20 build/asap7/tt_025C_0v40 \
 	    $(foreach kit,$(SAMPLE_KITS),build/$(kit)/cache build/$(kit)/run)
 	$(PYTHON) -m ovmargin.budget $(foreach kit,$(SAMPLE_KITS),--kit build/$(kit) $(SAMPLE_COUNTS_$(kit))) -- \
-	    taskset -c 0,1 sh -c '$(SAMPLE_STEPS)'
+	    taskset -c $(SAMPLE_CORES) sh -c '$(SAMPLE_STEPS)'
 
 check: sample
 	signoff run signoff/sky130hd.toml

@@ -44,11 +44,16 @@ def command_glitch(args):
     kit = kits.load(args.kit)
     try:
         result = measure_cell(kit, kits.parse_corner(args.corner), args.cell, args.kit_lib, args.build, args.arc,
-                              args.workers)
+                              args.workers, args.out)
     except GlitchError as error:
         sys.exit(f"ovmargin glitch: {args.cell}: {' '.join(str(error).split())}")
+    for group in result["groups"]:
+        for state in group["states"]:
+            print(f"{args.cell} {group['pin']} to {group['output']} when {state['when']} {group['table']}: "
+                  f"{len(group['widths'])} x {len(group['loads'])}, {state['transients']} transients")
     print(f"{args.cell} at {args.corner}: {len(result['groups'])} glitch tables, {len(result['left_out'])} left out, "
-          f"{result['runs']} decks and {result['points']} transients simulated")
+          f"{sum(state['transients'] for group in result['groups'] for state in group['states'])} transients in "
+          f"the tables written")
 
 
 def command_benchmark(args):
@@ -242,6 +247,7 @@ def main(argv=None):
     step.add_argument("--cell", required=True)
     step.add_argument("--kit-lib", required=True)
     step.add_argument("--arc", action="append", metavar="PIN:OUTPUT", help="only these arcs (a sample)")
+    step.add_argument("--out", metavar="FILE", help="default BUILD/noise/glitch/CELL.json")
     step.set_defaults(run=command_glitch)
 
     step = sub.add_parser("subset", help="a library with only the named cells and the templates they use")

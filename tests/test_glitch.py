@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -61,28 +62,53 @@ def test_quiet_level_of_the_chains_end_follows_sense_and_table():
 
 # BISECTION IN NGSPICE AGAINST A KNOWN THRESHOLD
 
-@pytest.mark.parametrize("name, expected", [("noise_immunity_low", 0.13), ("noise_immunity_high", VDD - 0.13)])
-def test_bisection_finds_the_receivers_threshold(tmp_path, name, expected):
-    result = run_deck(tmp_path, Job(table(name), [Bisect("a", 10e-6, 1e-15, VDD)]))
-    value, top = result["a"]
-    assert abs(value - expected) <= VDD / 4096
-    assert top >= value
+@pytest.mark.parametrize("name, cell, expected", [("noise_immunity_low", "glitch_and", 0.13),
+                                                  ("noise_immunity_high", "glitch_and", VDD - 0.13),
+                                                  ("noise_immunity_low", "glitch_and_over", 1.3 * VDD),
+                                                  ("noise_immunity_high", "glitch_and_under", 1.3 * VDD)])
+def test_bisection_finds_the_receivers_threshold(tmp_path, name, cell, expected):
+    result = run_deck(tmp_path, Job(table(name, cell=cell), [Bisect("a", 10e-6, 1e-15)]))
+    point = result["a"]
+    assert abs(point.value - expected) <= VDD / 2048
+    assert point.lo < expected <= point.hi
+    assert point.hi - point.lo <= VDD / 2048 * glitch.SLACK
+    assert not point.whole
 
 
-def test_seeded_bracket_that_does_not_hold_fails_naming_the_point(tmp_path):
-    job = Job(table(cell="glitch_and_drift"), [Bisect("a", 10e-6, 1e-15, VDD), Bisect("b", 100e-6, 1e-15, "a")])
-    with pytest.raises(GlitchError, match=r"width 0\.0001 s, load 1 fF: the bracket does not hold"):
-        run_deck(tmp_path, job)
+def test_recorded_transients_are_those_ngspice_ran(tmp_path):
+    here = setting()
+    runner = Runner(tmp_path, here.kit, 1)
+    job = Job(table(), [Bisect("a", 10e-6, 1e-15), Bisect("b", 20e-6, 1e-15, tops=("a",), bottoms=(0.12,))])
+    outcome = glitch.Decks(runner, here).run([job])[0]
+    assert outcome.transients == runner.points > 0
+    output = runner.run(glitch.render(here, job))
+    with pytest.raises(GlitchError, match=r"ngspice ran \d+ transients and the deck printed"):
+        glitch.counted(job, output + "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n",
+                       glitch.read(here, job, output))
 
 
-def test_zero_height_that_propagates_fails(tmp_path):
-    with pytest.raises(GlitchError, match="zero height propagates"):
-        run_deck(tmp_path, Job(table(cell="glitch_and_stuck"), [Bisect("a", 10e-6, 1e-15, VDD)]))
+def test_borrowed_bracket_that_fails_its_check_bisects_the_whole_range(tmp_path):
+    # the threshold is 0.13 V; a top borrowed 10 mV low dies, and a bottom 10 mV high propagates
+    job = Job(table(), [Bisect("a", 10e-6, 1e-15, tops=(0.115,)), Bisect("b", 10e-6, 1e-15, bottoms=(0.145,)),
+                        Bisect("c", 10e-6, 1e-15, tops=(0.128,), bottoms=(0.132,))])
+    result = run_deck(tmp_path, job)
+    assert result["a"].whole and result["b"].whole
+    assert not result["c"].whole
+    for name in "abc":
+        assert abs(result[name].value - 0.13) <= VDD / 2048
 
 
-def test_immune_point_holds_vdd(tmp_path):
-    result = run_deck(tmp_path, Job(table(cell="glitch_and_immune"), [Bisect("a", 10e-6, 1e-15, VDD)]))
-    assert result["a"] == (VDD, VDD)
+def test_zero_height_that_propagates_fails_naming_the_point(tmp_path):
+    with pytest.raises(GlitchError, match=r"width 1e-05 s, load 1 fF: a bump of zero height propagates"):
+        run_deck(tmp_path, Job(table(cell="glitch_and_stuck"), [Bisect("a", 10e-6, 1e-15)]))
+    with pytest.raises(GlitchError, match=r"width 1e-05 s, load 1 fF: the whole range from 0 to 800 mV does not "
+                                          r"bracket"):
+        run_deck(tmp_path, Job(table(cell="glitch_and_stuck"), [Bisect("a", 10e-6, 1e-15, bottoms=(0.1,))]))
+
+
+def test_point_above_twice_vdd_holds_twice_vdd(tmp_path):
+    result = run_deck(tmp_path, Job(table(cell="glitch_and_immune"), [Bisect("a", 10e-6, 1e-15)]))
+    assert (result["a"].value, result["a"].lo, result["a"].hi) == (2 * VDD, 2 * VDD, 2 * VDD)
 
 
 def test_width_search_and_check_in_ngspice(tmp_path):
@@ -96,7 +122,7 @@ def test_width_search_and_check_in_ngspice(tmp_path):
 # REPLAY OF PRINTED LINES
 
 def test_garbled_or_missing_lines_fail():
-    job = Job(table(), [Bisect("a", 10e-6, 1e-15, VDD)])
+    job = Job(table(), [Bisect("a", 10e-6, 1e-15)])
     with pytest.raises(GlitchError, match="unparsed line"):
         glitch.read(setting(), job, "STEP a 0 x\n")
     with pytest.raises(GlitchError, match="printed no STEP line"):
@@ -105,15 +131,17 @@ def test_garbled_or_missing_lines_fail():
         glitch.read(setting(), job, "STEP a 0 0\nSTEP a 0.3 0.4\n")
     with pytest.raises(GlitchError, match="no extreme"):
         glitch.read(setting(), job, "STEP a 0 -1\n")
+    with pytest.raises(GlitchError, match="no task of it"):
+        glitch.read(setting(), job, "STEP z 0 0\n")
 
 
 # FAKE DECKS: THE DECK'S CONTROL LOGIC OVER A FORMULA
 
 def emulate(here, job, judge):
     """The lines a deck prints, with judge(table, width, load, height) in place of ngspice."""
-    vdd = here.vdd
+    vdd, top = here.vdd, here.top
     end_high = job.table.end_high(here.stages)
-    lines, tops, values = [], {}, {}
+    lines, points = [], {}
 
     def run(name, shown, width, load, height):
         went = judge(job.table, width, load, height)
@@ -121,30 +149,45 @@ def emulate(here, job, judge):
         lines.append(f"STEP {name} {shown:.6g} {extreme:.6g}")
         return went
 
+    def bisect(task):
+        tops = [points[item][1] if isinstance(item, str) else item for item in task.tops]
+        bottoms = [points[item][0] if isinstance(item, str) else item for item in task.bottoms]
+        hi = min([top] + [value + glitch.MARGIN for value in tops])
+        lo = max([0.0] + [value - glitch.MARGIN for value in bottoms])
+        whole = lo >= hi
+        if not whole:
+            if run(task.name, lo, task.width, task.load, lo):
+                whole = True
+            elif not run(task.name, hi, task.width, task.load, hi):
+                if hi >= top:
+                    return top, top, 2, 0
+                whole = True
+        if whole:
+            lo, hi = 0.0, top
+            if run(task.name, lo, task.width, task.load, lo):
+                return lo, hi, 3, 1
+            if not run(task.name, hi, task.width, task.load, hi):
+                return top, top, 2, 1
+        while hi - lo > glitch.resolution(vdd):
+            mid = (lo + hi) / 2
+            if run(task.name, mid, task.width, task.load, mid):
+                hi = mid
+            else:
+                lo = mid
+        return lo, hi, 0, int(whole)
+
     stages = {}
     for task in job.tasks:
         if isinstance(task, Bisect) and task.stage is not None:
             stages.setdefault(task.stage, []).append(task)
     for task in job.tasks:
         if isinstance(task, Bisect):
-            lo, hi = 0.0, tops[task.seed] if isinstance(task.seed, str) else task.seed
-            values[task.name] = -1.0
-            if not run(task.name, 0.0, task.width, task.load, 0.0):
-                if not run(task.name, hi, task.width, task.load, hi):
-                    values[task.name] = vdd if hi >= vdd * (1 - 1e-9) else -1.0
-                else:
-                    for _ in range(glitch.HEIGHT_STEPS):
-                        mid = (lo + hi) / 2
-                        if run(task.name, mid, task.width, task.load, mid):
-                            hi = mid
-                        else:
-                            lo = mid
-                    values[task.name] = (lo + hi) / 2
-            tops[task.name] = hi
-            lines.append(f"POINT {task.name} {lo:.6g} {hi:.6g} 0")
+            lo, hi, flag, whole = bisect(task)
+            points[task.name] = (lo, hi)
+            lines.append(f"POINT {task.name} {lo:.6g} {hi:.6g} {flag} {whole}")
             members = stages.get(task.stage, [])
             if job.dc is not None and members and members[-1] is task:
-                if all(abs(values[member.name] - job.dc) <= glitch.NEAR for member in members):
+                if all(abs(sum(points[member.name]) / 2 - job.dc) <= glitch.NEAR for member in members):
                     lines.append(f"STOPPED {task.name}")
                     break
         elif isinstance(task, Check):
@@ -176,6 +219,74 @@ class FakeDecks:
         return [glitch.read(self.setting, job, emulate(self.setting, job, self.judge)) for job in jobs]
 
 
+def threshold(value):
+    return lambda table, width, load, bump: bump >= value
+
+
+@pytest.mark.parametrize("name", ["noise_immunity_low", "noise_immunity_high"])
+def test_neighbour_bracket_within_the_margin_bisects_normally(name):
+    # the true height is 0.2 V; a borrowed end 4 mV on the wrong side still brackets it, 6 mV does not
+    decks = FakeDecks(threshold(0.2))
+    job = Job(table(name), [Bisect("near_top", 1e-5, 1e-15, tops=(0.196,)),
+                            Bisect("near_bottom", 1e-5, 1e-15, bottoms=(0.204,)),
+                            Bisect("far_top", 1e-5, 1e-15, tops=(0.194,)),
+                            Bisect("far_bottom", 1e-5, 1e-15, bottoms=(0.206,))])
+    result = decks.run([job])[0]
+    assert not result["near_top"].whole and not result["near_bottom"].whole
+    assert result["far_top"].whole and result["far_bottom"].whole
+    for point in result.values():
+        assert point.lo < 0.2 <= point.hi and abs(point.value - 0.2) <= VDD / 4096
+
+
+def test_whole_range_that_does_not_bracket_fails_naming_the_point():
+    decks = FakeDecks(threshold(-1.0))
+    with pytest.raises(GlitchError, match=r"point at width 2e-05 s, load 3 fF: a bump of zero height propagates"):
+        decks.run([Job(table(), [Bisect("a", 2e-5, 3e-15, tops=(0.3,))])])
+    with pytest.raises(GlitchError, match=r"point at width 2e-05 s, load 3 fF: the whole range .* does not bracket"):
+        decks.run([Job(table(), [Bisect("a", 2e-5, 3e-15, bottoms=(0.1,))])])
+
+
+def test_direct_height_is_the_middle_of_the_final_bracket():
+    # whole range 0 to 0.8 V, twelve halvings to VDD/2048
+    lo, hi = 0.0, 2 * VDD
+    while hi - lo > VDD / 2048 * glitch.SLACK:
+        mid = (lo + hi) / 2
+        if mid >= 0.1234567:
+            hi = mid
+        else:
+            lo = mid
+    found = glitch.direct_heights(FakeDecks(threshold(0.1234567)), table(), [(1e-5, 1e-15)])
+    assert found == [(lo + hi) / 2]
+    assert lo < found[0] < hi
+
+
+def test_dc_value_less_the_margin_is_the_bottom_without_wider_or_lighter_points():
+    one = table()
+    grid = Grid([one], {one: 0.17}, widths=[10e-6, 20e-6], loads=[1e-15, 2e-15])
+    tasks = glitch.grid_tasks(grid, one, [(20e-6, 1e-15)])
+    assert tasks[0].tops == () and tasks[0].bottoms == (0.17,)
+    assert glitch.bracket(tasks[0].tops, tasks[0].bottoms, VDD) == (pytest.approx(0.165, abs=1e-12), 2 * VDD)
+
+    # known neighbours: the narrower and heavier give the top, the lighter the bottom
+    grid.points[one] = {glitch.key(10e-6, 1e-15): glitch.Point(0.30, 0.299, 0.301),
+                        glitch.key(20e-6, 2e-15): glitch.Point(0.26, 0.259, 0.262)}
+    tasks = glitch.grid_tasks(grid, one, [(20e-6, 1e-15), (10e-6, 2e-15)])
+    by_width = {task.width: task for task in tasks}
+    assert by_width[20e-6].tops == (0.301, 0.262) and by_width[20e-6].bottoms == (0.17,)
+    assert by_width[10e-6].tops == () and by_width[10e-6].bottoms == (0.259, 0.299, 0.17)
+    assert glitch.bracket((0.301, 0.262), (0.17,), VDD) == (pytest.approx(0.165), pytest.approx(0.267))
+
+
+def test_deck_borrows_from_an_earlier_point_of_the_same_deck():
+    one = table()
+    grid = Grid([one], {one: 0.17}, widths=[10e-6, 20e-6], loads=[1e-15, 2e-15])
+    tasks = glitch.grid_tasks(grid, one, [(10e-6, 1e-15), (10e-6, 2e-15), (20e-6, 1e-15), (20e-6, 2e-15)])
+    assert [(task.tops, task.bottoms) for task in tasks] == [
+        ((), (0.17,)), ((), ("p0", 0.17)), (("p0",), (0.17,)), (("p1",), ("p2", 0.17))]
+    deck = glitch.render(setting(), Job(one, tasks))
+    assert "let cand = hi_p1 + 0.005" in deck and "let cand = lo_p2 - 0.005" in deck
+
+
 LOADS = [1e-15, 10e-15, 40e-15, 160e-15]
 NARROWEST = 20e-6
 
@@ -185,15 +296,14 @@ def narrowest(load):
 
 
 def height(dc, width, load, rate=0.5):
-    """Falls from VDD at the load's narrowest width toward dc."""
-    if width < narrowest(load):
-        return math.inf
+    """Falls toward dc from VDD at the load's narrowest width, and rises above VDD at narrower widths."""
     return dc + (VDD - dc) * (narrowest(load) / width) ** rate
 
 
-def judge_of(dc, rates=None):
-    rates = rates or {}
-    return lambda table, width, load, bump: bump >= height(dc, width, load, rates.get(table.when, 0.5))
+def judge_of(dc, rates=None, scales=None):
+    rates, scales = rates or {}, scales or {}
+    return lambda table, width, load, bump: bump >= height(dc, width / scales.get(table.when, 1.0), load,
+                                                           rates.get(table.when, 0.5))
 
 
 def test_width_axis_starts_at_the_lightest_loads_narrowest_width(monkeypatch):
@@ -206,9 +316,20 @@ def test_width_axis_starts_at_the_lightest_loads_narrowest_width(monkeypatch):
     assert NARROWEST <= grid.widths[0] <= NARROWEST * 1.01
     values = grid.array(one)
     assert values[0, 0] < VDD
-    assert values[0, -1] == VDD
+    assert VDD < values[0, 1] < 2 * VDD
+    assert values[0, -1] == 2 * VDD
     assert abs(values[-1] - 0.17).max() <= glitch.NEAR
     assert abs(values[-2] - 0.17).max() > glitch.NEAR
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_width_axis_starts_at_the_narrowest_width_over_the_side_states(monkeypatch, order):
+    monkeypatch.setattr(glitch, "PROBE_ROUNDS", 0)
+    # the state B&!C needs bumps three times as wide
+    states = [table(when="B&C"), table(when="B&!C")][::order]
+    grid = Grid(states, {state: 0.17 for state in states}, loads=list(LOADS))
+    glitch.solve(FakeDecks(judge_of(0.17, scales={"B&!C": 3.0})), setting(), grid)
+    assert NARROWEST <= grid.widths[0] <= NARROWEST * 1.01
 
 
 def test_side_states_share_one_grid_ending_where_the_slowest_is_near(monkeypatch):
@@ -220,20 +341,66 @@ def test_side_states_share_one_grid_ending_where_the_slowest_is_near(monkeypatch
     assert grid.array(fast).shape == grid.array(slow).shape
     assert abs(grid.array(slow)[-1] - 0.17).max() <= glitch.NEAR
     assert abs(grid.array(slow)[-2] - 0.17).max() > glitch.NEAR
+    assert grid.transients[fast] > 0 and grid.transients[slow] > 0
 
 
-def test_immune_points_count_as_vdd_in_the_midpoint_check():
+def cut_grid():
+    """Three widths by three loads: the cell of the narrow widths and heavy loads lies above VDD at all
+    four corners, and the cell of the wide widths and light loads crosses VDD."""
     one = table()
-    grid = Grid([one], {one: 0.17}, widths=[10e-6, 20e-6], loads=[1e-15, 2e-15])
-    grid.values[one] = {glitch.key(10e-6, 1e-15): 0.30, glitch.key(10e-6, 2e-15): VDD,
-                        glitch.key(20e-6, 1e-15): 0.20, glitch.key(20e-6, 2e-15): 0.25}
+    widths, loads = [10e-6, 20e-6, 40e-6], [1e-15, 2e-15, 4e-15]
+    heights = [[0.42, 0.55, 0.75],
+               [0.36, 0.46, 0.62],
+               [0.30, 0.38, 0.52]]
+    grid = Grid([one], {one: 0.17}, widths=widths, loads=loads)
+    grid.points[one] = {glitch.key(width, load): glitch.Point(heights[row][column], 0, 0)
+                        for row, width in enumerate(widths) for column, load in enumerate(loads)}
+    return one, grid
+
+
+def test_probe_values_are_cut_at_vdd():
+    one, grid = cut_grid()
     decks = FakeDecks(lambda table, width, load, bump: True)
-    glitch.check_round(decks, grid)
+    glitch.check_round(decks, grid, VDD)
     probes = {(round(task.width * 1e6, 6), round(task.load * 1e15, 6)): task for task in decks.jobs[0].tasks}
-    centre = probes[(15, 1.5)]
-    assert centre.value == pytest.approx((0.30 + VDD + 0.20 + 0.25) / 4)
-    along = probes[(10, 1.5)]
-    assert along.value == pytest.approx((0.30 + VDD) / 2)
+    # centre of the crossing cell: (0.36 + 0.46 + 0.30 + 0.38) / 4 = 0.375, below VDD
+    assert probes[(30, 1.5)].value == pytest.approx(0.375)
+    # centre of the light narrow cell: (0.42 + 0.55 + 0.36 + 0.46) / 4 = 0.4475, cut to VDD
+    assert probes[(15, 1.5)].value == VDD
+    # edge at 20 us from 0.36 to 0.46: 0.41, cut to VDD
+    assert probes[(20, 1.5)].value == VDD
+
+
+def test_refinement_leaves_a_cell_above_vdd_alone_and_splits_one_that_crosses_it():
+    one, grid = cut_grid()
+    # the true height at the crossing cell's centre is 6 mV above the lookup of 0.375 V; elsewhere
+    # it follows the lookup cut at VDD
+    def judge(table, width, load, bump):
+        value = bilinear(grid.widths, grid.loads, grid.array(one), width, load)
+        if math.isclose(width, 30e-6) and math.isclose(load, 1.5e-15):
+            value += 0.006
+        return bump >= min(value, VDD) - 1e-9
+
+    decks = FakeDecks(judge)
+    failed = glitch.check_round(decks, grid, VDD)
+    asked = {(round(task.width * 1e6, 6), round(task.load * 1e15, 6)) for job in decks.jobs for task in job.tasks}
+    # every corner of the cell from 10 to 20 us and 2 to 4 fF lies above VDD: its centre and its two
+    # inner edges are left alone
+    assert (15, 3) not in asked and (15, 4) not in asked and (10, 3) not in asked
+    assert (30, 1.5) in asked and (15, 1.5) in asked
+    assert [(round(width * 1e6, 6), round(load * 1e15, 6), axis) for width, load, axis in failed[one]] == \
+        [(30, 1.5, "both")]
+    assert glitch.splits(grid, failed[one]) == ({1}, {0})
+
+
+def test_table_past_the_largest_transient_count_is_left_out_naming_its_count(monkeypatch):
+    monkeypatch.setattr(glitch, "MOST_TRANSIENTS", 300)
+    one = table()
+    grid = Grid([one], {one: 0.17}, loads=list(LOADS))
+    with pytest.raises(GlitchError, match=r"when B noise_immunity_low: (\d+) transients at .*, past the largest "
+                                          r"count of 300 a table") as raised:
+        glitch.solve(FakeDecks(judge_of(0.17)), setting(), grid)
+    assert int(re.search(r"(\d+) transients", str(raised.value)).group(1)) == grid.transients[one] > 300
 
 
 def test_refinement_adds_the_interval_whose_midpoint_is_off(monkeypatch):
@@ -291,12 +458,16 @@ def test_width_axis_that_never_nears_the_dc_value_fails():
         glitch.solve(FakeDecks(judge_of(0.17)), setting(), grid)
 
 
-def test_load_axis_from_one_inverter_input_to_the_kits_largest():
+def test_load_axis_has_seven_geometric_loads_from_one_inverter_input_to_the_kits_largest():
     kit_loads = [0.5e-15, 1.31655e-15, 3.46659e-15, 9.12787e-15, 24.0345e-15, 63.2852e-15, 166.636e-15]
     loads = glitch.load_axis(kit_loads, 1.3906525e-15)
-    assert loads == [1.3906525e-15, 9.12787e-15, 24.0345e-15, 166.636e-15]
-    with pytest.raises(GlitchError, match="fewer than three loads"):
-        glitch.load_axis([0.5e-15, 2e-15, 3e-15], 1.39e-15)
+    assert len(loads) == 7
+    assert loads[0] == 1.3906525e-15 and loads[-1] == 166.636e-15
+    # (166.636 / 1.3906525) ** (1 / 6) = 119.824 ** (1 / 6) = 2.2204
+    ratios = [second / first for first, second in zip(loads, loads[1:])]
+    assert ratios == pytest.approx([2.2204] * 6, abs=1e-4)
+    with pytest.raises(GlitchError, match="is not above one inverter input"):
+        glitch.load_axis([0.5e-15, 1.4e-15], 1.39e-15)
 
 
 def test_dc_value_of_each_table():
@@ -309,10 +480,18 @@ def test_dc_value_of_each_table():
 
 def test_deck_steps_at_a_hundredth_of_the_bump_width():
     here = setting()
-    deck = glitch.render(here, Job(table(), [Bisect("a", 30e-6, 5e-15, VDD)]))
+    deck = glitch.render(here, Job(table(), [Bisect("a", 30e-6, 5e-15)]))
     assert "tran 3e-07 " in deck
     assert "alterparam cl=4e-15" in deck or "alterparam cl=4.000000000000001e-15" in deck
-    assert bilinear([1, 2], [1, 2], np.array([[1, 2], [3, 4]]), 1.5, 1.5) == 2.5
+
+
+def test_bilinear_lookup_off_the_grid_in_both_axes_and_in_the_last_interval():
+    # corners all differ; at (1.25, 1.75): rows 1 + 0.75 * (2 - 1) = 1.75 and 3 + 0.75 * (7 - 3) = 6,
+    # then 1.75 + 0.25 * (6 - 1.75) = 2.8125
+    values = np.array([[1.0, 2.0, 2.5], [3.0, 7.0, 8.0]])
+    assert bilinear([1, 2], [1, 2, 4], values, 1.25, 1.75) == pytest.approx(2.8125, abs=1e-12)
+    # last load interval at (1.5, 3): rows 2 + 0.5 * 0.5 = 2.25 and 7 + 0.5 * 1 = 7.5, then 4.875
+    assert bilinear([1, 2], [1, 2, 4], values, 1.5, 3.0) == pytest.approx(4.875, abs=1e-12)
 
 
 def test_deck_at_0v30_takes_the_inverter_input_from_the_fo4_run(tmp_path):
@@ -327,7 +506,7 @@ def test_deck_at_0v30_takes_the_inverter_input_from_the_fo4_run(tmp_path):
     assert here.inverter_capacitance == 1.3871100000000002e-15
     b1 = Table("sky130_fd_sc_hd__a2bb2o_1", "B1", "X", "!A1_N&!A2_N&B2",
                (("A1_N", False), ("A2_N", False), ("B2", True)), "positive_unate", "noise_immunity_low")
-    deck = glitch.render(here, Job(b1, [Bisect("a", 1e-3, 9.12787e-15, corner.vdd)]))
+    deck = glitch.render(here, Job(b1, [Bisect("a", 1e-3, 9.12787e-15)]))
     assert "* from " + str(build / "fo4.json") + ", Generated by ovmargin from ngspice runs " \
            "(make KIT=sky130hd CORNER=tt_025C_0v30 views)" in deck
     assert "first inverter's input, 1.38711e-15 F" in deck

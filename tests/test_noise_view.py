@@ -7,7 +7,8 @@ import pytest
 from ovmargin import liberty
 from ovmargin.liberty.arcdump import cell_pins, compare, run, stimulus
 from ovmargin.noise.playback import PlaybackError, read_tables
-from ovmargin.noise.view import LOWEST_NOTE, TABLES, LeftOut, NoiseViewError, cell_view, main, merge_views, write_cell
+from ovmargin.noise.view import (LOWEST_NOTE, TABLES, LeftOut, NoiseViewError, cell_view, main, merge_views,
+                                 range_note, write_cell)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "noise_view"
@@ -65,9 +66,9 @@ def test_single_state_pin_in_library_units():
     assert low.complexes("index_1")[0].values[0].floats() == [15000, 40000, 120000]
     assert low.complexes("index_2")[0].values[0].floats() == [0.00139, 0.00556, 0.02224, 0.08896]
 
-    # every corner its own, the immune one at vdd
+    # every corner its own, the immune one at twice vdd
     table = values(group, "noise_immunity_low")
-    assert [table[0][0], table[0][-1], table[-1][0], table[-1][-1]] == [0.214, VDD, 0.122, 0.158]
+    assert [table[0][0], table[0][-1], table[-1][0], table[-1][-1]] == [0.214, 2 * VDD, 0.122, 0.158]
     assert values(group, "noise_immunity_high")[-1] == [0.163, 0.174, 0.185, 0.196]
     assert values(timing_group(library, "Y", "B"), "noise_immunity_low")[0][-1] == 0.247
 
@@ -93,7 +94,8 @@ def test_states_and_the_lowest_over_them(reverse, tmp_path):
     assert values(first, "noise_immunity_low") == [[0.2, 0.25, 0.31], [0.15, 0.19, 0.24]]
     assert values(second, "noise_immunity_low") == [[0.22, 0.24, 0.33], [0.14, 0.21, 0.23]]
     assert values(default, "noise_immunity_low") == [[0.2, 0.24, 0.31], [0.14, 0.19, 0.23]]
-    assert values(default, "noise_immunity_high") == [[0.26, 0.28, VDD], [0.17, 0.2, 0.26]]
+    assert values(first, "noise_immunity_high")[0] == [0.26, 0.29, 2 * VDD]
+    assert values(default, "noise_immunity_high") == [[0.26, 0.28, 0.52], [0.17, 0.2, 0.26]]
     assert figures(first)["ovm_av"] == "33.585" and figures(second)["ovm_av"] == "36.265"
     assert figures(default) == {} and LOWEST_NOTE in comments(default)
 
@@ -109,8 +111,8 @@ def test_immune_point_in_millivolts(tmp_path):
     scale = liberty.facts(library, str(timing)).voltage_unit.scale
     group = timing_group(library, "Y", "A")
 
-    assert values(group, "noise_immunity_low")[0] == [214, 226, 238, 400]
-    assert values(group, "noise_immunity_low")[0][-1] * scale == pytest.approx(VDD, rel=1e-12)
+    assert values(group, "noise_immunity_low")[0] == [214, 226, 238, 800]
+    assert values(group, "noise_immunity_low")[0][-1] * scale == pytest.approx(2 * VDD, rel=1e-12)
     assert figures(group)["ovm_vil"] == "124.3667" and figures(group)["ovm_av"] == "7.395"
 
 
@@ -159,6 +161,18 @@ def no_curve(data):
     data["curves"].pop()
 
 
+def above_twice_vdd(data):
+    data["groups"][1]["states"][1]["values"][1][2] = 0.8001
+
+
+def negative(data):
+    data["groups"][0]["states"][0]["values"][0][0] = -0.001
+
+
+def range_of_vdd(data):
+    data["range"] = data["vdd"]
+
+
 @pytest.mark.parametrize("cell, file, edit, message", [
     (FA, 1, drop_state, "pin A when B&!CIN of output COUT has no state"),
     (FA, 1, own_grid, "states of A:COUT noise_immunity_low lie on different grids"),
@@ -166,6 +180,9 @@ def no_curve(data):
     (NAND, 1, no_groups, "has no 'groups'"),
     (NAND, 1, only_pin_a, "pin B to Y has no noise_immunity_high"),
     (FA, 2, no_curve, "pin A when B&!CIN of output COUT has no transfer curve"),
+    (FA, 1, above_twice_vdd, "a value of A:COUT noise_immunity_low when B&!CIN lies outside 0 to twice vdd = 0.8 V"),
+    (NAND, 1, negative, "a value of A:Y noise_immunity_high when B lies outside 0 to twice vdd"),
+    (NAND, 1, range_of_vdd, "range of .* is 0.4 V, not twice vdd = 0.8 V"),
 ])
 def test_refusals_name_the_cell(cell, file, edit, message, tmp_path):
     changed = list(inputs(cell))
@@ -174,7 +191,67 @@ def test_refusals_name_the_cell(cell, file, edit, message, tmp_path):
         cell_view(*changed, KIT, CORNER)
 
 
+def test_glitch_file_without_range_gives_the_same_view(tmp_path):
+    def older(data):
+        del data["range"]
+        data.update(runs=24, points=96, cached=0)
+    assert liberty.write(view(NAND, glitch=edited(inputs(NAND)[1], tmp_path, older))) == liberty.write(view(NAND))
+
+
 # FILES
+
+# side states that differ at every point, with heights above VDD and immune points at twice VDD
+WRITTEN = {
+    "noise_immunity_low": {"!B&CIN": [[0.31, 0.52, 0.8], [0.22, 0.27, 0.61], [0.17, 0.19, 0.24]],
+                           "B&!CIN": [[0.29, 0.55, 0.74], [0.23, 0.26, 0.8], [0.16, 0.2, 0.23]]},
+    "noise_immunity_high": {"!B&CIN": [[0.47, 0.66, 0.77], [0.3, 0.34, 0.47], [0.25, 0.26, 0.28]],
+                            "B&!CIN": [[0.43, 0.71, 0.8], [0.32, 0.33, 0.5], [0.24, 0.27, 0.29]]},
+}
+
+
+def flat(rows):
+    return [value for row in rows for value in row]
+
+
+def apart(first, second):
+    return all(one != other for one, other in zip(flat(first), flat(second)))
+
+
+def test_written_view_holds_each_state_under_its_own_when(tmp_path):
+    first, second = "!B&CIN", "B&!CIN"
+    expected = {when: {kind: states[when] for kind, states in WRITTEN.items()} for when in (first, second)}
+    expected[None] = {kind: [[min(pair) for pair in zip(*rows)] for rows in zip(states[first], states[second])]
+                      for kind, states in WRITTEN.items()}
+
+    # a fault that moves a table must change what is read back
+    for kind, states in WRITTEN.items():
+        assert apart(states[first], states[second])
+        assert all(expected[None][kind] != states[when] for when in (first, second))
+        assert max(flat(expected[None][kind])) > VDD and 2 * VDD in flat(states[first] + states[second])
+    high, low = TABLES
+    for when in expected:
+        assert apart(expected[when][low], expected[when][high])
+
+    glitch = {"kit": KIT, "corner": CORNER, "vdd": VDD, "range": 2 * VDD, "cell": FA, "arcs": ["A:COUT"],
+              "groups": [{"pin": "A", "output": "COUT", "table": kind, "widths": [2e-05, 9e-05, 4e-04],
+                          "loads": [1.39e-15, 1.112e-14, 8.896e-14], "refinements": 0, "probes": 0,
+                          "states": [{"when": when, "sense": "positive_unate", "dc": 0.17, "values": rows,
+                                      "transients": 800, "fallbacks": 0} for when, rows in states.items()]}
+                         for kind, states in WRITTEN.items()],
+              "left_out": []}
+    glitch_path = tmp_path / "glitch" / f"{FA}.json"
+    glitch_path.parent.mkdir()
+    glitch_path.write_text(json.dumps(glitch))
+    written = write_cell(inputs(FA)[0], glitch_path, inputs(FA)[2], KIT, CORNER, tmp_path / f"{FA}.lib")
+
+    library = liberty.read(written)
+    for when, tables in expected.items():
+        group = timing_group(library, "COUT", "A", when)
+        for kind in TABLES:
+            assert len(group.groups(kind)) == 1, (when, kind)
+            assert values(group, kind) == tables[kind], (when, kind)
+    assert written.read_text().count(range_note(VDD).text) == 1
+
 
 def noise_node(node):
     kind = type(node)
@@ -217,7 +294,8 @@ def test_merged_view_reads_in_opensta_and_yosys(tmp_path):
     assert liberty.parse(liberty.write(library)) == library
     assert library.before == [liberty.Comment(
         f"/* Generated by ovmargin from ngspice runs (make KIT={KIT} CORNER={CORNER} noise); "
-        f"edit the flow, not this file */")]
+        f"edit the flow, not this file */"), range_note(VDD)]
+    assert merged.read_text().count("twice VDD (VDD = 0.4 V)") == 1
 
     # OpenSTA sees the timing view's edges and no warning
     slews, loads = stimulus(library, cells)

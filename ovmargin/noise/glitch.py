@@ -7,25 +7,31 @@ import numpy as np
 
 from ..spice import deck as spice_deck
 from ..spice.deck import number
-from ..spice.run import Runner, SpiceError
+from ..spice.run import Runner, SpiceError, analyses
 from ..timing.interp import bilinear, midpoints
 from . import transfer
 
 TABLES = ("noise_immunity_low", "noise_immunity_high")
-HEIGHT_STEPS = 12        # resolves VDD/4096
+RANGE = 2.0              # bisection range, in VDD; a point where this bump dies holds it
+RESOLUTION = 1 / 2048    # final bracket width, in VDD
+MOST_STEPS = 13          # bisection steps of one point, at most
+MARGIN = 0.005           # a borrowed end of the bracket moves outward by this (R23)
 WIDTH_STEPS = 10         # width bisection of the axis start, in log scale
 START_SPAN = (0.1, 100.0)   # FO4 delays that bracket the narrowest width
 WIDTH_RATIO = 2.0        # the height falls about 55 mV an e-fold of width near the narrow end
 WIDTH_COUNT = 18         # 2**17, five decades and a little more
+LOAD_COUNT = 7           # geometric, one inverter input to the template's largest load
 NEAR = 0.005             # the wide end lies within this of the DC chain value
-PROBE_TOLERANCE = 0.005  # midpoint rule
+PROBE_TOLERANCE = 0.005  # midpoint rule, on heights cut at VDD
 PROBE_ROUNDS = 6         # midpoint checks; up to five refinements between them
 GRID_POINTS = 1000       # widths times loads of one table, at most
+MOST_TRANSIENTS = 4000   # a table of one side state, at most (R27)
 PROBE_DECK = 60          # probes per deck
 SETTLE_FO4 = 10          # time after the bump, in FO4 delays times the load's share
 STEP_FRACTION = 0.01     # largest time step, of the bump width
 UNSET = -1.0             # extreme of a transient that printed none
 MATCH = 1e-5             # printed heights and widths carry six digits
+SLACK = 1 + 1e-6         # keeps a bracket of exactly the resolution from one more step
 
 
 class GlitchError(Exception):
@@ -72,22 +78,47 @@ def propagates(extreme, end_high, vdd):
     return extreme <= edge if end_high else extreme >= edge
 
 
+def cut(height, vdd):
+    """A height as lookup, refinement and playback compare it: no bump from a rail is higher than VDD."""
+    return min(height, vdd)
+
+
+def bracket(tops, bottoms, vdd):
+    """The bracket that a point borrows: the least top and the greatest bottom, each moved outward
+    by MARGIN, within 0 to RANGE VDD. Items are heights in V."""
+    hi = RANGE * vdd
+    for top in tops:
+        if top + MARGIN < hi:
+            hi = top + MARGIN
+    lo = 0.0
+    for bottom in bottoms:
+        if bottom - MARGIN > lo:
+            lo = bottom - MARGIN
+    return lo, hi
+
+
+def resolution(vdd):
+    return RESOLUTION * vdd * SLACK
+
+
 # TASKS OF A DECK
 
 @dataclass
 class Bisect:
-    """The height that just propagates at one width and load; seed is a height known to
-    propagate, or the name of an earlier Bisect of the deck whose bracket top it takes."""
+    """The height that just propagates at one width and load. tops and bottoms are heights known
+    to propagate or to die, or names of earlier Bisects of the deck whose bracket ends they take;
+    with neither the point is bisected over the whole range."""
     name: str
     width: float
     load: float
-    seed: object
+    tops: tuple = ()
+    bottoms: tuple = ()
     stage: int = None        # width index, for the early stop of the width axis
 
 
 @dataclass
 class Check:
-    """Whether the height lies within PROBE_TOLERANCE of an interpolated value."""
+    """Whether the height, cut at VDD, lies within PROBE_TOLERANCE of value (cut already)."""
     name: str
     width: float
     load: float
@@ -109,6 +140,20 @@ class Job:
 
 
 @dataclass
+class Point:
+    """A bisected point: value, final bracket, and whether the borrowed bracket failed."""
+    value: float
+    lo: float
+    hi: float
+    whole: bool = False
+
+
+class Outcome(dict):
+    """{task name: result} of one deck, and the transients it ran."""
+    transients = 0
+
+
+@dataclass
 class Setting:
     kit: object
     corner: object
@@ -123,6 +168,10 @@ class Setting:
     @property
     def vdd(self):
         return self.corner.vdd
+
+    @property
+    def top(self):
+        return RANGE * self.corner.vdd
 
     def window(self, width, load):
         return 2 * width + self.settle(load)
@@ -162,7 +211,7 @@ class Script:
         self.end = node("h", f"{table.output}_{setting.stages}")
         self.end_high = table.end_high(setting.stages)
         self.lines = []
-        self.vectors = ["lo", "hi", "mid", "ext", "prop", "flag", "near", "width", "stop", "step"]
+        self.vectors = ["lo", "hi", "mid", "ext", "prop", "flag", "whole", "cand", "near", "width", "stop", "step"]
 
     def emit(self, *lines):
         self.lines.extend(lines)
@@ -182,30 +231,55 @@ class Script:
     def widths(self, width, load):
         self.emit(f"alterparam w={width!r}", f"alterparam cl={self.setting.extra(load)!r}")
 
+    def borrow(self, items, end, sign):
+        """Moves the bracket's `end` to each borrowed height, outward by MARGIN, where it narrows."""
+        compare = "<" if sign > 0 else ">"
+        for item in items:
+            source = vector(end, item) if isinstance(item, str) else repr(float(item))
+            self.emit(f"let cand = {source} {'+' if sign > 0 else '-'} {MARGIN!r}",
+                      f"if cand {compare} {end}", f"  let {end} = cand", "end")
+
     def bisect(self, task):
         setting = self.setting
-        top = vector("hi", task.name)
-        self.vectors += [top, vector("val", task.name)]
-        seed = task.seed if isinstance(task.seed, str) else None
+        top = setting.top
+        self.vectors += [vector(prefix, task.name) for prefix in ("lo", "hi", "val")]
         step, stop = number(setting.step(task.width)), number(setting.window(task.width, task.load))
         self.emit(f"* POINT {task.name}")
         self.widths(task.width, task.load)
-        self.emit("let lo = 0", f"let hi = {vector('hi', seed) if seed else repr(float(task.seed))}", "let flag = 0",
-                  "let mid = 0")
+
+        # borrowed bracket, both ends checked
+        self.emit(f"let hi = {top!r}")
+        self.borrow(task.tops, "hi", +1)
+        self.emit("let lo = 0")
+        self.borrow(task.bottoms, "lo", -1)
+        self.emit("let flag = 0", "let whole = 0", "if lo >= hi", "  let whole = 1", "end",
+                  "if whole = 0", "  let mid = lo")
         self.transient(task.name, "mid", step, stop)
-        self.emit("if prop = 1", "  let flag = 1", "end", "if flag = 0")
-        self.transient(task.name, "hi", step, stop)
-        self.emit("  if prop = 0",
-                  f"    if hi >= {self.vdd * (1 - 1e-9)!r}", "      let flag = 2", "    else", "      let flag = 4",
+        self.emit("  if prop = 1", "    if lo <= 0", "      let flag = 3", "    else", "      let whole = 1",
                   "    end", "  end", "end",
-                  "if flag = 0", f"  repeat {HEIGHT_STEPS}", "    let mid = (lo + hi) / 2")
+                  "if whole = 0", "  if flag = 0", "    let mid = hi")
         self.transient(task.name, "mid", step, stop)
-        self.emit("    if prop = 1", "      let hi = mid", "    else", "      let lo = mid", "    end", "  end", "end",
-                  f"let {top} = hi", f"let {vector('val', task.name)} = (lo + hi) / 2",
-                  "if flag = 2", f"  let {vector('val', task.name)} = {self.vdd!r}", "end",
-                  "if flag = 1", f"  let {vector('val', task.name)} = {UNSET!r}", "end",
-                  "if flag = 4", f"  let {vector('val', task.name)} = {UNSET!r}", "end",
-                  f"echo POINT {task.name} $&lo $&hi $&flag")
+        self.emit("    if prop = 0", f"      if hi >= {top * (1 - 1e-9)!r}", "        let flag = 2", "      else",
+                  "        let whole = 1", "      end", "    end", "  end", "end")
+
+        # whole range
+        self.emit("if whole = 1", "  let lo = 0", f"  let hi = {top!r}", "  let mid = 0")
+        self.transient(task.name, "mid", step, stop)
+        self.emit("  if prop = 1", "    let flag = 3", "  else", "    let mid = hi")
+        self.transient(task.name, "mid", step, stop)
+        self.emit("    if prop = 0", "      let flag = 2", "    end", "  end", "end")
+
+        # steps down to the resolution
+        self.emit("if flag = 0", f"  repeat {MOST_STEPS}", f"    if hi - lo > {resolution(self.vdd)!r}",
+                  "      let mid = (lo + hi) / 2")
+        self.transient(task.name, "mid", step, stop)
+        self.emit("      if prop = 1", "        let hi = mid", "      else", "        let lo = mid", "      end",
+                  "    end", "  end", "end",
+                  "if flag = 2", f"  let lo = {top!r}", f"  let hi = {top!r}", "end",
+                  f"let {vector('lo', task.name)} = lo", f"let {vector('hi', task.name)} = hi",
+                  f"let {vector('val', task.name)} = (lo + hi) / 2",
+                  "if flag = 3", f"  let {vector('val', task.name)} = {UNSET!r}", "end",
+                  f"echo POINT {task.name} $&lo $&hi $&flag $&whole")
 
     def check(self, task):
         setting = self.setting
@@ -299,6 +373,8 @@ def render(setting, job, title=None):
         capacitance_from=setting.capacitance_from, **spice_deck.header_fields(kit, setting.corner, setting.netlist))
 
 
+
+
 # READING A DECK'S OUTPUT
 
 def printed(output):
@@ -327,6 +403,7 @@ class Replay:
     def __init__(self, table, setting, lines, where):
         self.table = table
         self.vdd = setting.vdd
+        self.top = setting.top
         self.end_high = table.end_high(setting.stages)
         self.lines = list(lines)
         self.where = where
@@ -353,30 +430,45 @@ class Replay:
         _, fields = self.lines.pop(0)
         return fields
 
-    def bisect(self, seed):
-        """(value, top of the bracket); value is VDD for an immune point."""
-        lo, hi = 0.0, seed
-        if self.step(0.0):
-            self.fail("a bump of zero height propagates")
-        if not self.step(hi):
-            if hi >= self.vdd * (1 - 1e-9):
-                self.finish("POINT")
-                return self.vdd, self.vdd
-            self.fail(f"the bracket does not hold: a bump of {hi * 1e3:.4g} mV, which propagated at the "
-                      f"narrower width, dies here")
-        for _ in range(HEIGHT_STEPS):
-            mid = (lo + hi) / 2
-            if self.step(mid):
-                hi = mid
-            else:
-                lo = mid
+    def point(self, lo, hi, flag, whole):
         fields = self.finish("POINT")
-        if len(fields) != 3 or not (close(fields[0], lo) or lo == 0) or not close(fields[1], hi) or fields[2] != 0:
+        if len(fields) != 4 or not (close(fields[0], lo) or lo == 0) or not close(fields[1], hi) \
+                or fields[2] != flag or fields[3] != whole:
             self.fail(f"the deck's bracket {fields} differs from the replayed {lo:.6g} to {hi:.6g}")
-        return (lo + hi) / 2, hi
+        return Point((lo + hi) / 2, lo, hi, bool(whole))
+
+    def bisect(self, tops, bottoms):
+        """The Point of a borrowed bracket; RANGE VDD where a bump of RANGE VDD dies."""
+        top = self.top
+        lo, hi = bracket(tops, bottoms, self.vdd)
+        whole = lo >= hi
+        if not whole:
+            if self.step(lo):
+                if lo <= 0:
+                    self.fail("a bump of zero height propagates")
+                whole = True
+            elif not self.step(hi):
+                if hi >= top * (1 - 1e-9):
+                    return self.point(top, top, 2, 0)
+                whole = True
+        if whole:
+            lo, hi = 0.0, top
+            if self.step(0.0):
+                self.fail(f"the whole range from 0 to {top * 1e3:.4g} mV does not bracket: a bump of zero height "
+                          f"propagates")
+            if not self.step(top):
+                return self.point(top, top, 2, 1)
+        for _ in range(MOST_STEPS):
+            if hi - lo > resolution(self.vdd):
+                mid = (lo + hi) / 2
+                if self.step(mid):
+                    hi = mid
+                else:
+                    lo = mid
+        return self.point(lo, hi, 0, int(whole))
 
     def check(self, value):
-        """True when the height lies within PROBE_TOLERANCE of value."""
+        """True when the height, cut at VDD, lies within PROBE_TOLERANCE of value."""
         held = True
         if value - PROBE_TOLERANCE > 0 and self.step(value - PROBE_TOLERANCE):
             held = False
@@ -400,11 +492,27 @@ class Replay:
         return hi
 
 
+def borrowed(results, items, end, task):
+    heights = []
+    for item in items:
+        if isinstance(item, str):
+            if item not in results:
+                raise GlitchError(f"{describe(task)} borrows from {item}, which the deck has not bisected before it")
+            heights.append(getattr(results[item], end))
+        else:
+            heights.append(float(item))
+    return heights
+
+
 def read(setting, job, output):
-    """{task name: result}; a Bisect gives (value, top), a Check True or False, a Start the
+    """Outcome {task name: result}; a Bisect gives a Point, a Check True or False, a Start the
     width. Tasks after an early stop are missing from the result."""
     found = printed(output)
-    results = {}
+    unknown = set(found) - {task.name for task in job.tasks}
+    if unknown:
+        raise GlitchError(f"{job.table.label}: the deck printed lines of {', '.join(sorted(unknown))}, no task of it")
+    results = Outcome()
+    results.transients = sum(kind == "STEP" for lines in found.values() for kind, _ in lines)
     stopped = False
     for task in job.tasks:
         lines = found.get(task.name, [])
@@ -414,8 +522,8 @@ def read(setting, job, output):
             continue
         replay = Replay(job.table, setting, lines, describe(task))
         if isinstance(task, Bisect):
-            seed = results[task.seed][1] if isinstance(task.seed, str) else float(task.seed)
-            results[task.name] = replay.bisect(seed)
+            results[task.name] = replay.bisect(borrowed(results, task.tops, "hi", task),
+                                               borrowed(results, task.bottoms, "lo", task))
         elif isinstance(task, Check):
             results[task.name] = replay.check(task.value)
         else:
@@ -435,6 +543,14 @@ def describe(task):
     return f"point at width {task.width:.4g} s, load {task.load * 1e15:.4g} fF"
 
 
+def counted(job, output, outcome):
+    """The transients that ngspice ran must be those that the deck printed."""
+    ran = analyses(output)
+    if ran != outcome.transients:
+        raise GlitchError(f"{job.table.label}: ngspice ran {ran} transients and the deck printed {outcome.transients}")
+    return outcome
+
+
 class Decks:
     """Runs jobs as ngspice decks in the runner's pool."""
 
@@ -449,7 +565,7 @@ class Decks:
         for job, output in zip(jobs, outputs):
             if isinstance(output, Exception):
                 raise GlitchError(f"{job.table.label}: {output}")
-            results.append(read(self.setting, job, output))
+            results.append(counted(job, output, read(self.setting, job, output)))
         return results
 
 
@@ -465,37 +581,76 @@ class Grid:
     dc: dict                 # Table -> DC chain value of the wide end
     widths: list = field(default_factory=list)
     loads: list = field(default_factory=list)
-    values: dict = field(default_factory=dict)     # Table -> {key: height}
-    tops: dict = field(default_factory=dict)       # Table -> {key: bracket top}
+    points: dict = field(default_factory=dict)     # Table -> {key: Point}
     refinements: int = 0
     checks: dict = field(default_factory=dict)     # (Table, key, value) -> held
     probes: int = 0
+    transients: dict = field(default_factory=dict)  # Table -> transients run for it
+
+    def __post_init__(self):
+        for table in self.tables:
+            self.points.setdefault(table, {})
+            self.transients.setdefault(table, 0)
 
     def array(self, table):
-        known = self.values[table]
-        return np.array([[known[key(width, load)] for load in self.loads] for width in self.widths])
+        known = self.points[table]
+        return np.array([[known[key(width, load)].value for load in self.loads] for width in self.widths])
 
     def missing(self, table):
         return [(width, load) for width in self.widths for load in self.loads
-                if key(width, load) not in self.values[table]]
+                if key(width, load) not in self.points[table]]
+
+    def fallbacks(self, table):
+        return sum(point.whole for point in self.points[table].values())
+
+    def run(self, decks, jobs):
+        """Outcomes of jobs, each deck's transients counted to its table; a table past
+        MOST_TRANSIENTS leaves its arc out (R27)."""
+        outcomes = decks.run(jobs)
+        for job, outcome in zip(jobs, outcomes):
+            self.transients[job.table] += outcome.transients
+        for table in self.tables:
+            if self.transients[table] > MOST_TRANSIENTS:
+                raise GlitchError(f"{table.label}: {self.transients[table]} transients at {len(self.widths)} widths "
+                                  f"and {len(self.loads)} loads after {self.refinements} refinements, past the "
+                                  f"largest count of {MOST_TRANSIENTS} a table")
+        return outcomes
 
 
-def grid_tasks(grid, table, points, vdd, stages=False):
-    """Bisections of points, each seeded from its neighbour at the next narrower width of the
-    same load, known already or earlier in the same deck; the first width starts from VDD."""
+def neighbours(grid, width, load):
+    """Grid points that bound a point's height from above (narrower, heavier) and below (wider,
+    lighter), as (width, load) pairs."""
+    row, column = grid.widths.index(width), grid.loads.index(load)
+    def at(offset_row, offset_column):
+        here_row, here_column = row + offset_row, column + offset_column
+        if 0 <= here_row < len(grid.widths) and 0 <= here_column < len(grid.loads):
+            return [(grid.widths[here_row], grid.loads[here_column])]
+        return []
+    return at(-1, 0) + at(0, 1), at(1, 0) + at(0, -1)
+
+
+def grid_tasks(grid, table, points, stages=False):
+    """Bisections of points from the narrowest width to the widest and from the lightest load to
+    the heaviest, each bracket borrowed from neighbours known already or bisected earlier in the
+    same deck, and from the DC chain value below."""
     tasks, named = [], {}
-    known = grid.tops[table]
+    known = grid.points[table]
     for number, (width, load) in enumerate(sorted(points)):
-        narrower = [value for value in grid.widths if value < width]
-        seed = vdd
-        if narrower:
-            neighbour = key(narrower[-1], load)
-            seed = named.get(neighbour) or known.get(neighbour)
-            if seed is None:
-                raise GlitchError(f"{table.label}: no height at width {narrower[-1]:.4g} s, load {load:.4g} F "
-                                  f"to seed the point at width {width:.4g} s")
+        above, below = neighbours(grid, width, load)
+        borrowed_ends = []
+        for pairs, end in ((above, "hi"), (below, "lo")):
+            items = []
+            for pair in pairs:
+                where = key(*pair)
+                if where in named:
+                    items.append(named[where])
+                elif where in known:
+                    items.append(getattr(known[where], end))
+            borrowed_ends.append(items)
+        tops, bottoms = borrowed_ends
         name = f"p{number}"
-        tasks.append(Bisect(name, width, load, seed, grid.widths.index(width) if stages else None))
+        tasks.append(Bisect(name, width, load, tuple(tops), tuple(bottoms + [grid.dc[table]]),
+                            grid.widths.index(width) if stages else None))
         named[key(width, load)] = name
     return tasks
 
@@ -503,27 +658,25 @@ def grid_tasks(grid, table, points, vdd, stages=False):
 def store(grid, table, tasks, results):
     for task in tasks:
         if task.name in results:
-            value, top = results[task.name]
-            grid.values[table][key(task.width, task.load)] = value
-            grid.tops[table][key(task.width, task.load)] = top
+            grid.points[table][key(task.width, task.load)] = results[task.name]
 
 
 def first_near(grid, table, widths):
     """Index of the first width at which every load lies within NEAR of the DC value."""
-    known = grid.values[table]
+    known = grid.points[table]
     for index, width in enumerate(widths):
         heights = [known.get(key(width, load)) for load in grid.loads]
         if None in heights:
             return None
-        if all(abs(height - grid.dc[table]) <= NEAR for height in heights):
+        if all(abs(height.value - grid.dc[table]) <= NEAR for height in heights):
             return index
     return None
 
 
 def widest_miss(grid, table, widths):
-    known = grid.values[table]
+    known = grid.points[table]
     width = max(value for value in widths if all(key(value, load) in known for load in grid.loads))
-    errors = [(abs(known[key(width, load)] - grid.dc[table]), load) for load in grid.loads]
+    errors = [(abs(known[key(width, load)].value - grid.dc[table]), load) for load in grid.loads]
     error, load = max(errors)
     return (f"{table.label}: the width axis ends at {len(widths)} widths ({width:.4g} s) with the height at "
             f"{load * 1e15:.4g} fF still {error * 1e3:.1f} mV from the DC chain value "
@@ -539,6 +692,13 @@ def probe_points(widths, loads):
 
 def interval(axis, value):
     return int(np.searchsorted(axis, value)) - 1
+
+
+def corners(widths, loads, values, width, load):
+    """The grid values that bound a probe: two on an edge, four in a cell."""
+    rows = [widths.index(width)] if width in widths else [interval(widths, width), interval(widths, width) + 1]
+    columns = [loads.index(load)] if load in loads else [interval(loads, load), interval(loads, load) + 1]
+    return [values[row][column] for row in rows for column in columns]
 
 
 def splits(grid, failed):
@@ -564,12 +724,9 @@ def solve(decks, setting, grid):
     Raises GlitchError with the reason when a point fails or the table stays off."""
     vdd = setting.vdd
     tables = grid.tables
-    for table in tables:
-        grid.values.setdefault(table, {})
-        grid.tops.setdefault(table, {})
 
     # Width axis start, the narrowest over the side states
-    results = decks.run([Job(table, [Start("start", grid.loads[0])]) for table in tables])
+    results = grid.run(decks, [Job(table, [Start("start", grid.loads[0])]) for table in tables])
     first = min(result["start"] for result in results)
     grid.widths = [first * WIDTH_RATIO ** index for index in range(WIDTH_COUNT)]
 
@@ -577,8 +734,8 @@ def solve(decks, setting, grid):
     jobs = []
     for table in tables:
         points = [(width, load) for width in grid.widths for load in grid.loads]
-        jobs.append(Job(table, grid_tasks(grid, table, points, vdd, stages=True), dc=grid.dc[table]))
-    for job, result in zip(jobs, decks.run(jobs)):
+        jobs.append(Job(table, grid_tasks(grid, table, points, stages=True), dc=grid.dc[table]))
+    for job, result in zip(jobs, grid.run(decks, jobs)):
         store(grid, job.table, job.tasks, result)
     ends = {}
     for table in tables:
@@ -587,14 +744,14 @@ def solve(decks, setting, grid):
             raise GlitchError(widest_miss(grid, table, grid.widths))
         ends[table] = end
     grid.widths = grid.widths[:max(ends.values()) + 1]
-    fill(decks, grid, vdd)
+    fill(decks, grid)
     for table in tables:
         if first_near(grid, table, grid.widths) is None:
             raise GlitchError(widest_miss(grid, table, grid.widths))
 
-    # Midpoint rule on both axes
+    # Midpoint rule on both axes, on heights cut at VDD
     for round_number in range(PROBE_ROUNDS):
-        failed = check_round(decks, grid)
+        failed = check_round(decks, grid, vdd)
         off = sum(len(found) for found in failed.values())
         print(f"{tables[0].cell} {tables[0].arc} {tables[0].name}: {len(grid.widths)} widths, {len(grid.loads)} "
               f"loads, {off} midpoints off in round {round_number + 1}", flush=True)
@@ -612,11 +769,11 @@ def solve(decks, setting, grid):
         grid.widths = sorted(grid.widths + [widths[number] for number in split_widths])
         grid.loads = sorted(grid.loads + [loads[number] for number in split_loads])
         grid.refinements += 1
-        fill(decks, grid, vdd)
+        fill(decks, grid)
     return grid
 
 
-def fill(decks, grid, vdd):
+def fill(decks, grid):
     # one deck per load, so that a new load's column runs beside the others
     jobs = []
     for table in grid.tables:
@@ -624,24 +781,28 @@ def fill(decks, grid, vdd):
         for load in grid.loads:
             points = [point for point in missing if point[1] == load]
             if points:
-                jobs.append(Job(table, grid_tasks(grid, table, points, vdd)))
-    for job, result in zip(jobs, decks.run(jobs)):
+                jobs.append(Job(table, grid_tasks(grid, table, points)))
+    for job, result in zip(jobs, grid.run(decks, jobs)):
         store(grid, job.table, job.tasks, result)
     for table in grid.tables:
         if grid.missing(table):
             raise GlitchError(f"{table.label}: {len(grid.missing(table))} grid points were not bisected")
 
 
-def check_round(decks, grid):
-    """{Table: [(width, load, axis)]} of the probes whose height lies more than PROBE_TOLERANCE
-    from the bilinear value of the table."""
+def check_round(decks, grid, vdd):
+    """{Table: [(width, load, axis)]} of the probes whose height, cut at VDD, lies more than
+    PROBE_TOLERANCE from the bilinear value of the table cut at VDD. A probe whose bounding grid
+    values all lie at or above VDD is left alone, because the height rises with the load and falls
+    with the width, so the whole interval lies above VDD."""
     failed = {table: [] for table in grid.tables}
     jobs, asked = [], []
     for table in grid.tables:
         values = grid.array(table)
         tasks, entries = [], []
         for number, (width, load, axis) in enumerate(probe_points(grid.widths, grid.loads)):
-            value = bilinear(grid.widths, grid.loads, values, width, load)
+            if min(corners(grid.widths, grid.loads, values, width, load)) >= vdd:
+                continue
+            value = cut(bilinear(grid.widths, grid.loads, values, width, load), vdd)
             memo = (table, key(width, load), round(value, 9))
             if memo in grid.checks:
                 if not grid.checks[memo]:
@@ -652,7 +813,7 @@ def check_round(decks, grid):
         for start in range(0, len(tasks), PROBE_DECK):
             jobs.append(Job(table, tasks[start:start + PROBE_DECK]))
             asked.append(entries[start:start + PROBE_DECK])
-    for job, entries, result in zip(jobs, asked, decks.run(jobs)):
+    for job, entries, result in zip(jobs, asked, grid.run(decks, jobs)):
         for task, (memo, probe) in zip(job.tasks, entries):
             grid.checks[memo] = result[task.name]
             grid.probes += 1
@@ -662,33 +823,34 @@ def check_round(decks, grid):
 
 
 def last_round(decks, grid, failed, vdd, where):
-    """The reason for a table still off: the worst failed probe, bisected in full."""
+    """The reason for a table still off: the worst failed probe, bisected in full, both sides cut
+    at VDD."""
     jobs = []
     for table, probes in failed.items():
         if probes:
-            tasks = [Bisect(f"m{number}", width, load, vdd) for number, (width, load, _) in enumerate(probes)]
+            tasks = [Bisect(f"m{number}", width, load) for number, (width, load, _) in enumerate(probes)]
             jobs.append(Job(table, tasks))
     worst = None
-    for job, result in zip(jobs, decks.run(jobs)):
+    for job, result in zip(jobs, grid.run(decks, jobs)):
         values = grid.array(job.table)
         for task in job.tasks:
-            direct = result[task.name][0]
-            interpolated = bilinear(grid.widths, grid.loads, values, task.width, task.load)
+            direct = cut(result[task.name].value, vdd)
+            interpolated = cut(bilinear(grid.widths, grid.loads, values, task.width, task.load), vdd)
             error = abs(interpolated - direct)
             if worst is None or error > worst[0]:
                 worst = (error, job.table, task, direct, interpolated)
     error, table, task, direct, interpolated = worst
     return (f"{table.label}: midpoints still off {where}; the worst at width "
             f"{task.width:.4g} s, load {task.load * 1e15:.4g} fF: direct {direct * 1e3:.2f} mV, interpolated "
-            f"{interpolated * 1e3:.2f} mV, off by {error * 1e3:.2f} mV against {PROBE_TOLERANCE * 1e3:g} mV")
+            f"{interpolated * 1e3:.2f} mV, both cut at VDD, off by {error * 1e3:.2f} mV against "
+            f"{PROBE_TOLERANCE * 1e3:g} mV")
 
 
 def direct_heights(decks, table, points):
-    """Heights bisected in full at points, with no seed; VDD where immune."""
-    vdd = decks.setting.vdd
-    tasks = [Bisect(f"d{number}", width, load, vdd) for number, (width, load) in enumerate(points)]
+    """Heights bisected over the whole range at points, with no borrowed end; RANGE VDD where immune."""
+    tasks = [Bisect(f"d{number}", width, load) for number, (width, load) in enumerate(points)]
     result = decks.run([Job(table, tasks)])[0]
-    return [result[task.name][0] for task in tasks]
+    return [result[task.name].value for task in tasks]
 
 
 # ONE CELL
@@ -709,7 +871,7 @@ class SharedDecks(Decks):
                 output = future.result()
             except SpiceError as error:
                 raise GlitchError(f"{job.table.label}: {error}") from None
-            results.append(read(self.setting, job, output))
+            results.append(counted(job, output, read(self.setting, job, output)))
         return results
 
 
@@ -724,20 +886,14 @@ def kit_loads(kit_cell, pin, output, cap_scale):
     raise GlitchError(f"{kit_cell.name}: the kit has no table from {pin} to {output}")
 
 
-def load_axis(kit_values, inverter_capacitance):
-    """One inverter input and three loads of the kit's index up to its largest, spaced near a
-    geometric series."""
-    larger = sorted(value for value in kit_values if value > 1.05 * inverter_capacitance)
-    if len(larger) < 3:
-        raise GlitchError(f"the kit's load index {kit_values} holds fewer than three loads above one "
-                          f"inverter input ({inverter_capacitance:.4g} F)")
-    top = larger[-1]
-    chosen = []
-    for share in (1 / 3, 2 / 3):
-        target = inverter_capacitance * (top / inverter_capacitance) ** share
-        left = [value for value in larger[:-1] if value not in chosen]
-        chosen.append(min(left, key=lambda value: abs(math.log(value / target))))
-    return [inverter_capacitance] + sorted(chosen) + [top]
+def load_axis(kit_values, inverter_capacitance, count=LOAD_COUNT):
+    """count loads spaced geometrically from one inverter input to the largest of the kit's index."""
+    top = max(kit_values)
+    if top <= 1.05 * inverter_capacitance:
+        raise GlitchError(f"the kit's largest load {top:.4g} F is not above one inverter input "
+                          f"({inverter_capacitance:.4g} F)")
+    ratio = top / inverter_capacitance
+    return [inverter_capacitance * ratio ** (index / (count - 1)) for index in range(count - 1)] + [top]
 
 
 def dc_value(record, name, vdd):
@@ -748,6 +904,10 @@ def dc_value(record, name, vdd):
     if name == "noise_immunity_low":
         return record["chain"]["low_to_high"]
     return vdd - record["chain"]["high_to_low"]
+
+
+def costs(grid):
+    return ", ".join(f"{table.when or '1'} {grid.transients[table]} transients" for table in grid.tables)
 
 
 def made_by(kit, corner):
@@ -765,16 +925,16 @@ def setting_of(kit, corner, build, inputs, outputs):
                    kit.chain_stages, f"{fo4_path}, {record.get('generator', 'no generator line')}")
 
 
-def measure_cell(kit, corner, cell_name, kit_path, build, arcs=None, workers=None):
-    """Write build/noise/glitch/CELL.json with every table of the cell's arcs (or of the
+def measure_cell(kit, corner, cell_name, kit_path, build, arcs=None, workers=None, out=None):
+    """Write build/noise/glitch/CELL.json (or out) with every table of the cell's arcs (or of the
     pin:output pairs in arcs); an arc whose table fails is left out with the reason."""
     from concurrent.futures import ThreadPoolExecutor
     from ..timing.flow import kit_view
 
     build = Path(build)
-    folder = build / "noise" / "glitch"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{cell_name}.json").unlink(missing_ok=True)
+    out = Path(out) if out else build / "noise" / "glitch" / f"{cell_name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
 
     kit_library, facts = kit_view(kit_path)
     kit_cell = kit_library.cell(cell_name)
@@ -816,11 +976,11 @@ def measure_cell(kit, corner, cell_name, kit_path, build, arcs=None, workers=Non
         try:
             solve(decks, setting, grid)
         except GlitchError as error:
-            print(f"{label}: left out: {error}", flush=True)
+            print(f"{label}: left out after {costs(grid)}: {error}", flush=True)
             return {"pin": grid.tables[0].pin, "output": grid.tables[0].output, "table": grid.tables[0].name,
-                    "reason": str(error)}
-        print(f"{label}: {len(grid.widths)} widths, {len(grid.loads)} loads, {grid.refinements} refinements",
-              flush=True)
+                    "reason": str(error), "transients": sum(grid.transients.values())}
+        print(f"{label}: {len(grid.widths)} widths, {len(grid.loads)} loads, {grid.refinements} refinements, "
+              f"{costs(grid)}", flush=True)
         return None
 
     with ThreadPoolExecutor(max_workers=runner.workers) as pool:
@@ -831,10 +991,9 @@ def measure_cell(kit, corner, cell_name, kit_path, build, arcs=None, workers=Non
     failed = {(item["pin"], item["output"], item["table"]) for item in left_out}
 
     result = {"generator": made_by(kit, corner), "kit": kit.name, "corner": corner.name, "vdd": corner.vdd,
-              "cell": cell_name, "inverter": kit.inverter, "stages": setting.stages,
+              "range": setting.top, "cell": cell_name, "inverter": kit.inverter, "stages": setting.stages,
               "inverter_capacitance": setting.inverter_capacitance, "fo4": setting.fo4,
-              "arcs": list(arcs) if arcs is not None else None, "groups": [], "left_out": left_out,
-              "runs": runner.runs, "points": runner.points, "cached": runner.cached}
+              "arcs": list(arcs) if arcs is not None else None, "groups": [], "left_out": left_out}
     for grid in grids:
         first = grid.tables[0]
         if (first.pin, first.output, first.name) in failed:
@@ -843,8 +1002,9 @@ def measure_cell(kit, corner, cell_name, kit_path, build, arcs=None, workers=Non
             "pin": first.pin, "output": first.output, "table": first.name, "widths": grid.widths,
             "loads": grid.loads, "refinements": grid.refinements, "probes": grid.probes,
             "states": [{"when": table.when, "sense": table.sense, "dc": grid.dc[table],
-                        "values": grid.array(table).tolist()} for table in grid.tables]})
-    (folder / f"{cell_name}.json").write_text(json.dumps(result, indent=2, default=transfer.finite) + "\n")
+                        "values": grid.array(table).tolist(), "transients": grid.transients[table],
+                        "fallbacks": grid.fallbacks(table)} for table in grid.tables]})
+    out.write_text(json.dumps(result, indent=2, default=transfer.finite) + "\n")
     return result
 
 

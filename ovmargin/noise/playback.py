@@ -5,6 +5,7 @@ from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -18,7 +19,9 @@ COMBINATIONAL = (None, "combinational", "combinational_rise", "combinational_fal
 LIMIT = 0.010  # V, table against direct height
 EXCLUDED = (0.40, 0.60)  # fractions of an interval around its midpoint
 EDGE = 0.10  # fraction of an interval kept clear of each grid line
-VDD_SLACK = 1e-6  # V, a stored immune value may round above VDD
+IMMUNE = 2.0  # of VDD, the top of the bisection and the stored height of an immune point
+VDD_SLACK = 1e-6  # V, a stored immune value may round above 2 VDD
+FIXED = 0.30  # fraction of the fixed cell along both axes, off its grid lines and midpoints
 CHAIN = ("ovm_chain_low_to_high", "ovm_chain_high_to_low")
 WIDE_LIMIT = 0.005  # V, the widest row of a table against the DC chain value
 SAMPLE_ATTRIBUTE = "ovm_noise_arcs"  # the arcs of a partial view, PIN:OUTPUT separated by spaces
@@ -37,7 +40,7 @@ class Table:
     table: str
     widths: np.ndarray  # s
     loads: np.ndarray  # F
-    values: np.ndarray  # V, rows per width
+    values: np.ndarray  # V, rows per width, up to 2 VDD
     vdd: float  # V
     states: tuple[str, ...] = ()  # sibling whens of a default group
     view: str = ""
@@ -189,8 +192,10 @@ def read_tables(path):
                 if name not in noise:
                     raise PlaybackError(f"{where}: combinational timing group has no {name}")
                 widths, loads, values = _read_table(noise[name], library, header, where)
-                if (values < 0).any() or (values > vdd + VDD_SLACK).any():
-                    raise PlaybackError(f"{where}: values lie outside 0 to VDD ({vdd:g} V)")
+                outside = values[(values < 0) | (values > IMMUNE * vdd + VDD_SLACK)]
+                if outside.size:
+                    raise PlaybackError(f"{where}: value {outside[0]:g} V lies outside 0 to 2 VDD "
+                                        f"({IMMUNE * vdd:g} V)")
                 tables.append(Table(cell.name, related_pin, pin.name, when, name, widths, loads,
                                     values, vdd, view=str(path), chain=_chain(timing, header, where)))
 
@@ -257,10 +262,17 @@ def _groups(tables):
 
 # LOOKUP AND POINTS
 
-def lookup(table, width, load):
-    """The table's height in V at a width in s and a load in F. An immune entry
-    is stored as VDD and enters the interpolation as VDD."""
+def raw_lookup(table, width, load):
+    """The bilinear height in V of the stored table at a width in s and a load in F,
+    before the cut at VDD."""
     return bilinear(table.widths, table.loads, table.values, width, load)
+
+
+def lookup(table, width, load):
+    """The table's height in V at a width in s and a load in F, cut at VDD. The
+    interpolation runs on the stored heights, immune entries at 2 VDD included,
+    and the cut follows it."""
+    return min(raw_lookup(table, width, load), table.vdd)
 
 
 def table_seed(table):
@@ -300,13 +312,52 @@ def pick_points(widths, loads, seed):
     return [(_inside(widths, width, random), _inside(loads, load, random)) for width, load in intervals]
 
 
+class FixedCell(NamedTuple):
+    width: int  # index of the width interval
+    load: int  # index of the load interval
+    spread: float  # V, least spread between the states over the cell's four corners
+
+
+def fixed_cell(states):
+    """The grid cell of one pin, output and table that best tells its states apart:
+    of the cells whose four corners lie below VDD in every state, the one where the
+    least spread between the states (highest less lowest state value at a corner)
+    over its four corners is largest, the first in width and then load order on a
+    tie. None for fewer than two states or when no cell lies below VDD."""
+    if len(states) < 2:
+        return None
+    values = np.stack([state.values for state in states])
+    below = (values < states[0].vdd).all(axis=0)
+    spread = values.max(axis=0) - values.min(axis=0)
+
+    best = None
+    for width in range(spread.shape[0] - 1):
+        for load in range(spread.shape[1] - 1):
+            corners = (slice(width, width + 2), slice(load, load + 2))
+            if not below[corners].all():
+                continue
+            least = float(spread[corners].min())
+            if best is None or least > best.spread:
+                best = FixedCell(width, load, least)
+    return best
+
+
+def fixed_point(widths, loads, cell):
+    """The (width, load) point FIXED of the way into `cell` along both axes."""
+    return (float(widths[cell.width] + FIXED * (widths[cell.width + 1] - widths[cell.width])),
+            float(loads[cell.load] + FIXED * (loads[cell.load + 1] - loads[cell.load])))
+
+
 # COMPARISON
 
-def _row(table, point, value, direct, limit):
+def _row(table, point, kind, raw, direct_raw, limit):
     width, load = point
+    value = min(raw, table.vdd)
+    direct = None if direct_raw is None else min(direct_raw, table.vdd)
     error = None if direct is None else value - direct
     return {"view": table.view, "cell": table.cell, "arc": table.arc, "when": table.when or "1",
-            "table": table.table, "width": width, "load": load, "table_value": value, "direct": direct,
+            "table": table.table, "point": kind, "width": width, "load": load, "vdd": table.vdd,
+            "table_value": value, "direct": direct, "table_raw": raw, "direct_raw": direct_raw,
             "error": error, "ok": error is not None and abs(error) <= limit}
 
 
@@ -320,18 +371,27 @@ def compare(tables, direct, limit=LIMIT, workers=1):
     """Rows of table against direct height at the points of every table, and the
     rows that fail. `direct(group, points)` gets the state groups of one pin,
     output and table (or the only group of a single-state pin) and returns
-    {when: [height in V or None per point]}. A default group of a multi-state
-    pin takes the lowest direct height over its states."""
+    {when: [height in V or None per point]}, an immune point at 2 VDD or any
+    height at or above VDD. A default group of a multi-state pin takes the lowest
+    direct height over its states. Both sides are cut at VDD before they compare.
+    A pin with two or more states gets the point of its fixed_cell besides the
+    seeded ones."""
     groups = list(_groups(tables).values())
-    asked = []
+    asked, kinds = [], []
     for group in groups:
+        state_tables = [table for table in group if table.when is not None]
         points = pick_points(group[0].widths, group[0].loads, table_seed(group[0]))
-        asked.append(([table for table in group if table.when is not None] or group, points))
+        kinds.append(["seeded"] * len(points))
+        cell = fixed_cell(state_tables)
+        if cell is not None:
+            points.append(fixed_point(group[0].widths, group[0].loads, cell))
+            kinds[-1].append("fixed")
+        asked.append((state_tables or group, points))
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         answers = list(pool.map(lambda item: direct(*item), asked))
 
     rows = []
-    for group, (simulated, points), found in zip(groups, asked, answers):
+    for group, (simulated, points), found, point_kinds in zip(groups, asked, answers, kinds):
         heights = {table.when: _heights(found, table.when, len(points)) for table in simulated}
 
         for table in group:
@@ -341,8 +401,8 @@ def compare(tables, direct, limit=LIMIT, workers=1):
                 states = [heights.get(state, [None] * len(points)) for state in table.states]
                 values = ([None if None in column else min(column) for column in zip(*states)]
                           if states else [None] * len(points))
-            for point, height in zip(points, values):
-                rows.append(_row(table, point, lookup(table, *point), height, limit))
+            for point, kind, height in zip(points, point_kinds, values):
+                rows.append(_row(table, point, kind, raw_lookup(table, *point), height, limit))
     return rows, [row for row in rows if not row["ok"]]
 
 
@@ -374,8 +434,12 @@ def wide_end_report(rows):
 
 # REPORT
 
-def _millivolts(value):
-    return "missing" if value is None else f"{value * 1e3:.1f} mV"
+def _millivolts(value, raw=None):
+    if value is None:
+        return "missing"
+    if raw is not None and raw > value:
+        return f"{value * 1e3:.1f} mV (cut from {raw * 1e3:.1f} mV)"
+    return f"{value * 1e3:.1f} mV"
 
 
 def report(rows):
@@ -385,8 +449,10 @@ def report(rows):
         label = f"{row['cell']} {row['arc']} when {row['when']} {row['table']}"
         tables[label].append(row)
         error = "missing" if row["error"] is None else f"{row['error'] * 1e3:+.1f} mV"
-        lines.append(f"{label}: width {row['width'] * 1e6:.4g} us, load {row['load'] * 1e15:.4g} fF, "
-                     f"table {_millivolts(row['table_value'])}, direct {_millivolts(row['direct'])}, "
+        lines.append(f"{label}: {row['point']} point, width {row['width'] * 1e6:.4g} us, "
+                     f"load {row['load'] * 1e15:.4g} fF, "
+                     f"table {_millivolts(row['table_value'], row['table_raw'])}, "
+                     f"direct {_millivolts(row['direct'], row['direct_raw'])}, "
                      f"error {error} {'ok' if row['ok'] else 'MISS'}")
 
     for label, group in tables.items():

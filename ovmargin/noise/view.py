@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import sys
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -62,6 +63,14 @@ def comment(text):
     return Comment(f"/* {' '.join(text.replace('*/', '* /').split())} */")
 
 
+def range_note(vdd):
+    text = (f"Noise table heights run from 0 to twice VDD (VDD = {vdd:g} V). A height above VDD is a bump that "
+            "would have to pass the rail to propagate (for noise_immunity_high the input dips below ground), and "
+            "a height of exactly twice VDD marks a point where a bump of twice VDD dies. Compare a glitch from a "
+            "rail with the table value cut at VDD, because no such glitch is higher than VDD.")
+    return Comment("/* " + "\n   ".join(textwrap.wrap(text, 110)) + " */")
+
+
 # INPUTS
 
 def load_json(path, cell, what):
@@ -98,8 +107,8 @@ def axis(values, cell, where):
 
 
 def glitch_tables(path, cell, kit_name, corner_name):
-    """{(pin, output, kind): NoiseTable}, the sample's arcs (None for every arc) and the sample's
-    left-out tables {(pin, output, kind): reason} of a glitch file."""
+    """{(pin, output, kind): NoiseTable}, the sample's arcs (None for every arc), the sample's
+    left-out tables {(pin, output, kind): reason} and vdd of a glitch file."""
     data = require(load_json(path, cell, "glitch file"), GLITCH_KEYS, cell, f"glitch file {path}")
     check_run(data, cell, kit_name, corner_name, f"glitch file {path}")
     arcs = data["arcs"]
@@ -120,6 +129,8 @@ def glitch_tables(path, cell, kit_name, corner_name):
         raise LeftOut(f"{cell}: no noise view, arcs left out of the glitch tables: {'; '.join(reasons)}")
 
     vdd = number(data["vdd"], cell, f"vdd of {path}")
+    if "range" in data and number(data["range"], cell, f"range of {path}") != 2 * vdd:
+        raise NoiseViewError(f"{cell}: range of {path} is {data['range']:g} V, not twice vdd = {2 * vdd:g} V")
 
     tables = {}
     if not isinstance(data["groups"], list):
@@ -160,7 +171,7 @@ def glitch_tables(path, cell, kit_name, corner_name):
         if f"{pin}:{output}" not in arcs or kind not in TABLES or (pin, output, kind) in tables:
             raise NoiseViewError(f"{cell}: left-out table {pin}:{output} {kind} of {path} is no table of the "
                                  f"sample that the file lacks")
-    return tables, arcs, left
+    return tables, arcs, left, vdd
 
 
 def heights(values, widths, loads, vdd, cell, where):
@@ -169,8 +180,8 @@ def heights(values, widths, loads, vdd, cell, where):
             not all(isinstance(row, list) and len(row) == len(loads) for row in values):
         raise NoiseViewError(f"{cell}: values of {where} are not {shape} (widths by loads)")
     rows = [[number(value, cell, f"a value of {where}") for value in row] for row in values]
-    if any(value < 0 or value > vdd for row in rows for value in row):
-        raise NoiseViewError(f"{cell}: a value of {where} lies outside 0 to vdd = {vdd:g} V")
+    if any(value < 0 or value > 2 * vdd for row in rows for value in row):
+        raise NoiseViewError(f"{cell}: a value of {where} lies outside 0 to twice vdd = {2 * vdd:g} V")
     return rows
 
 
@@ -329,7 +340,7 @@ def cell_view(timing_path, glitch_path, transfer_path, kit_name, corner_name):
     if any(child.values[0].text.startswith("ovm_") for child in library.complexes("define")):
         raise NoiseViewError(f"{name}: {timing_path} already defines figures, so it is no timing view")
 
-    tables, sample, left = glitch_tables(glitch_path, name, kit_name, corner_name)
+    tables, sample, left, vdd = glitch_tables(glitch_path, name, kit_name, corner_name)
     records = transfer_records(transfer_path, name, kit_name, corner_name)
 
     # arcs to fill
@@ -402,7 +413,7 @@ def cell_view(timing_path, glitch_path, transfer_path, kit_name, corner_name):
 
     # header
     header = liberty.header_only(library)
-    header.before = [Comment(generator_line(kit_name, corner_name))]
+    header.before = [Comment(generator_line(kit_name, corner_name)), range_note(vdd)]
     declare(header, sample is not None)
     return assemble(header, [template(rows, columns) for rows, columns in sorted(sizes)], cell)
 

@@ -1,12 +1,19 @@
 import argparse
+import math
+import statistics
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..noise.view import NoiseViewError, load_json
 
-COLUMNS = ("cell", "arc", "table", "when", "widths x loads", "refinements", "narrowest width (us)",
+COLUMNS = ("cell", "arc", "table", "when", "widths x loads", "refinements", "transients", "narrowest width (us)",
            "widest (ms)", "wide end (mV)", "DC chain value (mV)", "wide end off (mV)", "playback worst (mV)",
            "playback points")
+LEFT_COLUMNS = ("cell", "arc", "table", "reason", "transients")
+BENCHMARK_COLUMNS = ("cell", "tables", "transients before", "seconds before", "transients after", "seconds after",
+                     "cores", "runs")
+BENCHMARK_FIELDS = ("CELL", "BEFORE_TRANSIENTS", "BEFORE_SECONDS", "AFTER_SECONDS", "CORES", "NOTE")
 
 
 NO_VIEW = "none"  # in place of a playback record, for a cell whose view is left out
@@ -16,11 +23,33 @@ class ReportError(Exception):
     pass
 
 
+@dataclass
+class CellTables:
+    cell: str
+    rows: list
+    left: list
+    counts: list  # transients of each table of one side state
+    left_transients: int
+
+    @property
+    def transients(self):
+        return sum(self.counts) + self.left_transients
+
+
 def load(path, what):
     try:
         return load_json(path, Path(path).stem, what)
     except NoiseViewError as error:
         raise ReportError(str(error)) from None
+
+
+def transients(record, cell, where):
+    if "transients" not in record:
+        raise ReportError(f"{cell}: {where} has no transients, which every table of the glitch method records")
+    value = record["transients"]
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise ReportError(f"{cell}: {where} has transients {value!r}, not a count")
+    return value
 
 
 def playback_rows(record, cell, arc, table, when):
@@ -37,28 +66,97 @@ def playback_rows(record, cell, arc, table, when):
 
 def cell_rows(glitch_path, playback_path):
     data = load(glitch_path, "glitch file")
-    record = None if playback_path == NO_VIEW else load(playback_path, "playback record")
-    cell = data["cell"]
-    rows = []
+    cell = data.get("cell", Path(glitch_path).stem) if isinstance(data, dict) else Path(glitch_path).stem
+    try:
+        return tables_of(data, cell, None if playback_path == NO_VIEW else load(playback_path, "playback record"))
+    except (KeyError, TypeError, IndexError, ValueError) as error:
+        raise ReportError(f"{cell}: the glitch file {glitch_path} or the playback record {playback_path} is "
+                          f"garbled ({type(error).__name__}: {error})") from None
+
+
+def tables_of(data, cell, record):
+    rows, counts = [], []
     for group in data["groups"]:
         arc = f"{group['pin']} to {group['output']}"
         widths, loads = group["widths"], group["loads"]
         states = group["states"]
+        grid = (f"{len(widths)} x {len(loads)}", str(group["refinements"]))
+        axis = (f"{widths[0] * 1e6:.2f}", f"{widths[-1] * 1e3:.4g}")
         named = [(state["when"] if len(states) > 1 else "1", state) for state in states]
+        spent = []
         for when, state in named:
+            spent.append(transients(state, cell, f"{arc} {group['table']} when {state['when']}"))
             values = state["values"]
             wide = max(values[-1], key=lambda value: abs(value - state["dc"]))
             worst, count = playback_rows(record, cell, arc, group["table"], when)
-            rows.append((cell, arc, group["table"], when, f"{len(widths)} x {len(loads)}", str(group["refinements"]),
-                         f"{widths[0] * 1e6:.2f}", f"{widths[-1] * 1e3:.4g}", f"{wide * 1e3:.1f}",
+            rows.append((cell, arc, group["table"], when, *grid, str(spent[-1]), *axis, f"{wide * 1e3:.1f}",
                          f"{state['dc'] * 1e3:.1f}", f"{(wide - state['dc']) * 1e3:+.1f}", worst, count))
+        counts += spent
         if len(states) > 1:
             worst, count = playback_rows(record, cell, arc, group["table"], "1")
-            rows.append((cell, arc, group["table"], "lowest over the states", f"{len(widths)} x {len(loads)}",
-                         str(group["refinements"]), f"{widths[0] * 1e6:.2f}", f"{widths[-1] * 1e3:.4g}", "", "", "",
-                         worst, count))
-    left = [(cell, f"{item['pin']} to {item['output']}", item["table"], item["reason"]) for item in data["left_out"]]
-    return rows, left
+            rows.append((cell, arc, group["table"], "lowest over the states", *grid, str(sum(spent)), *axis,
+                         "", "", "", worst, count))
+
+    # Older files have no transients in a left-out entry.
+    left, left_spent = [], 0
+    for item in data["left_out"]:
+        arc = f"{item['pin']} to {item['output']}"
+        spent = transients(item, cell, f"left-out {arc} {item['table']}") if "transients" in item else None
+        left_spent += spent or 0
+        left.append((cell, arc, item["table"], item["reason"], "" if spent is None else str(spent)))
+    return CellTables(cell, rows, left, counts, left_spent)
+
+
+def amount(value):
+    return f"{value:.0f}" if value == int(value) else f"{value:.1f}"
+
+
+def summary(counts):
+    if not counts:
+        return "No table of a side state was measured."
+    tables = f"{len(counts)} table{'s' if len(counts) != 1 else ''}"
+    return (f"The {tables} of a side state took a median of {amount(statistics.median(counts))} transients a table "
+            f"and at most {max(counts)}.")
+
+
+# BENCHMARK
+
+def whole(text, cell, field, least):
+    try:
+        value = int(text)
+    except ValueError:
+        value = None
+    if value is None or value < least:
+        raise ReportError(f"{cell}: --benchmark {field} is {text!r}, not a whole number of at least {least}")
+    return value
+
+
+def seconds(text, cell, field):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise ReportError(f"{cell}: --benchmark {field} is {text!r}, not a positive number of seconds")
+    return value
+
+
+def benchmark_row(fields, cells):
+    """The benchmark's one row from its six command-line fields and {cell: CellTables} of the --cell files."""
+    cell, before, before_seconds, after_seconds, cores, note = fields
+    if cell not in cells:
+        raise ReportError(f"{cell}: --benchmark names a cell whose glitch file is not given with --cell")
+    before = whole(before, cell, "BEFORE_TRANSIENTS", 1)
+    before_seconds = seconds(before_seconds, cell, "BEFORE_SECONDS")
+    after_seconds = seconds(after_seconds, cell, "AFTER_SECONDS")
+    cores = whole(cores, cell, "CORES", 1)
+    note = " ".join(note.split()).replace("|", "\\|")
+    if not note:
+        raise ReportError(f"{cell}: --benchmark NOTE is empty, and it must name the runs")
+    found = cells[cell]
+    tables = str(len(found.counts)) + (f" ({len(found.left)} left out)" if found.left else "")
+    return (cell, tables, str(before), amount(before_seconds), str(found.transients), amount(after_seconds),
+            str(cores), note)
 
 
 def table_lines(columns, rows):
@@ -66,23 +164,38 @@ def table_lines(columns, rows):
     return lines + ["| " + " | ".join(row) + " |" for row in rows]
 
 
-def render(cells, run, kit, corner):
-    rows, left = [], []
+def render(cells, run, kit, corner, benchmark=None):
+    found = {}
     for glitch_path, playback_path in cells:
-        found, missed = cell_rows(glitch_path, playback_path)
-        rows += found
-        left += missed
+        tables = cell_rows(glitch_path, playback_path)
+        if tables.cell in found:
+            raise ReportError(f"{tables.cell}: two glitch files of the cell are given")
+        found[tables.cell] = tables
+    rows = [row for tables in found.values() for row in tables.rows]
+    left = [row for tables in found.values() for row in tables.left]
+    counts = [count for tables in found.values() for count in tables.counts]
+    row = benchmark_row(benchmark, found) if benchmark else None
+
     lines = [f"# Glitch tables of {kit} at {corner}", "",
              f"Generated by `ovmargin noise-tables` from the glitch files and playback records of `{run}`; "
              "edit the flow, not this file.", "",
              "Each row is one table of one side state. The narrowest width is the first of the width axis, where a "
              "full-supply bump just propagates into the lightest load. The wide end is the height at the widest "
-             "width farthest from the DC chain value over the loads. The playback column gives the worst "
-             "difference between the table and a direct bisection at points off the grid.", ""]
+             "width farthest from the DC chain value over the loads. The transients column counts the ngspice "
+             "transients that the table took, and the row of the lowest over the states gives the sum of its "
+             "states. The playback column gives the worst difference between the table and a direct bisection at "
+             "points off the grid.", ""]
     lines += table_lines(COLUMNS, rows)
+    lines += ["", summary(counts)]
     if left:
         lines += ["", "Left out:", ""]
-        lines += table_lines(("cell", "arc", "table", "reason"), left)
+        lines += table_lines(LEFT_COLUMNS, left)
+    if row:
+        lines += ["", "## Benchmark", "",
+                  "The row compares the transients and wall-clock seconds of the cell's glitch tables before and "
+                  "after, in the runs that the last column names. The transients after are summed over the cell's "
+                  "glitch file, left-out tables included where the file records them.", ""]
+        lines += table_lines(BENCHMARK_COLUMNS, [row])
     return "\n".join(lines) + "\n"
 
 
@@ -98,9 +211,12 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--cell", nargs=2, action="append", required=True, metavar=("GLITCH", "PLAYBACK"),
                         help=f"a cell's glitch file and playback record, or {NO_VIEW} for a cell without a view")
+    parser.add_argument("--benchmark", nargs=6, metavar=BENCHMARK_FIELDS,
+                        help="one cell's transients and seconds before, its seconds after, the cores and a note "
+                             "naming the runs; the transients after come from the cell's --cell glitch file")
     args = parser.parse_args(argv)
     try:
-        Path(args.out).write_text(render(args.cell, args.run, args.kit, args.corner))
+        Path(args.out).write_text(render(args.cell, args.run, args.kit, args.corner, args.benchmark))
     except (ReportError, KeyError, TypeError) as error:
         sys.exit(f"ovmargin noise-tables: {error}")
 

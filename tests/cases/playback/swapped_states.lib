@@ -53,16 +53,16 @@ library ("playback_tt_025C_0v40") {
                 noise_immunity_low ("ovm_noise_3x3") {
                     index_1("2000, 5000, 12000");
                     index_2("0.001, 0.004, 0.012");
-                    values("0.26, 0.32, 0.37", \
-                           "0.20, 0.24, 0.30", \
-                           "0.17, 0.21, 0.25");
+                    values("0.30, 0.37, 0.47", \
+                           "0.24, 0.29, 0.35", \
+                           "0.20, 0.23, 0.28");
                 }
                 noise_immunity_high ("ovm_noise_3x3") {
                     index_1("2000, 5000, 12000");
                     index_2("0.001, 0.004, 0.012");
-                    values("0.28, 0.34, 0.38", \
-                           "0.21, 0.26, 0.31", \
-                           "0.18, 0.22, 0.27");
+                    values("0.36, 0.45, 0.80", \
+                           "0.26, 0.31, 0.38", \
+                           "0.21, 0.25, 0.29");
                 }
             }
             timing () {
@@ -72,16 +72,16 @@ library ("playback_tt_025C_0v40") {
                 noise_immunity_low ("ovm_noise_3x3") {
                     index_1("2000, 5000, 12000");
                     index_2("0.001, 0.004, 0.012");
-                    values("0.30, 0.36, 0.40", \
-                           "0.22, 0.27, 0.33", \
-                           "0.19, 0.23, 0.28");
+                    values("0.34, 0.42, 0.55", \
+                           "0.27, 0.33, 0.39", \
+                           "0.22, 0.27, 0.32");
                 }
                 noise_immunity_high ("ovm_noise_3x3") {
                     index_1("2000, 5000, 12000");
                     index_2("0.001, 0.004, 0.012");
-                    values("0.31, 0.37, 0.40", \
-                           "0.24, 0.29, 0.34", \
-                           "0.20, 0.25, 0.30");
+                    values("0.41, 0.52, 0.80", \
+                           "0.29, 0.35, 0.44", \
+                           "0.23, 0.28, 0.33");
                 }
             }
             timing () {
@@ -90,16 +90,16 @@ library ("playback_tt_025C_0v40") {
                 noise_immunity_low ("ovm_noise_3x3") {
                     index_1("2000, 5000, 12000");
                     index_2("0.001, 0.004, 0.012");
-                    values("0.26, 0.32, 0.37", \
-                           "0.20, 0.24, 0.30", \
-                           "0.17, 0.21, 0.25");
+                    values("0.30, 0.37, 0.47", \
+                           "0.24, 0.29, 0.35", \
+                           "0.20, 0.23, 0.28");
                 }
                 noise_immunity_high ("ovm_noise_3x3") {
                     index_1("2000, 5000, 12000");
                     index_2("0.001, 0.004, 0.012");
-                    values("0.28, 0.34, 0.38", \
-                           "0.21, 0.26, 0.31", \
-                           "0.18, 0.22, 0.27");
+                    values("0.36, 0.45, 0.80", \
+                           "0.26, 0.31, 0.38", \
+                           "0.21, 0.25, 0.29");
                 }
             }
         }
