@@ -64,7 +64,7 @@ First review
      - The a2bb2o_1 CI sample needed about 60 CPU minutes.
      - high
      - A two-input sample, one deck per arc with the grid in its control loop, and a budget test on two cores.
-     - ``make sample`` rebuilds sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 and sg13g2_inv_1 at tt_025C_1v20 from an empty cache on cores 0 and 1 and fails when a kit needs more simulated decks or points than its count in the ``Makefile`` (``ovmargin.budget``). The wall time is printed beside the counts. The glitch decks run one deck per table and load with the bisection in the control block. A converged table of nand2_1 costs thousands of transients, because of the immune edge, so CI writes the sample's noise views from the committed glitch tables and plays them back, and the rebuild of the glitch tables in CI stands in ``signoff/pending`` (``ovmargin:noise:ci-rebuild``).
+     - ``make sample`` rebuilds sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 and sg13g2_inv_1 at tt_025C_1v20 from an empty cache on cores 0 and 1 and fails when a kit needs more simulated decks or points than its count in the ``Makefile`` (``ovmargin.budget``). The wall time is printed beside the counts. The glitch decks run one deck per table and load with the bisection in the control block. Since the bisection runs to twice VDD with borrowed brackets (R23 to R27), a table of nand2_1 costs 1538 to 2342 transients, so ``make sample`` rebuilds nand2_1 A's two tables from ngspice and a ``[[rebuilt]]`` entry compares the file with the committed one. The other tables of the sample come from committed glitch files (``ovmargin:noise:ci-rebuild``).
    * - R11
      - Only the width axis of the noise tables was refined, and a point between two loads was 20.5 mV off.
      - high
@@ -94,7 +94,7 @@ Second review
    * - 2
      - One width axis for all loads leaves out the narrow glitches that pass into light loads.
      - Built. The immune edge runs diagonally across every table and sets its cost (``doc/noise_method.md``, Refinement).
-     - ``tests/test_glitch.py``: ``test_width_axis_starts_at_the_lightest_loads_narrowest_width`` on a case whose heaviest load's narrowest width is 15 times wider, ``test_immune_point_holds_vdd`` in ngspice, and ``test_immune_points_count_as_vdd_in_the_midpoint_check``. ``tests/test_playback.py``: ``test_immune_entry_counts_as_vdd`` for lookup and ``test_immune_on_both_sides_passes`` for playback.
+     - ``tests/test_glitch.py``: ``test_width_axis_starts_at_the_lightest_loads_narrowest_width`` on a case whose heaviest load's narrowest width is 15 times wider, ``test_width_axis_starts_at_the_narrowest_width_over_the_side_states`` with states in both orders, ``test_point_above_twice_vdd_holds_twice_vdd`` in ngspice, and ``test_probe_values_are_cut_at_vdd``. ``tests/test_playback.py``: ``test_immune_entry_counts_as_vdd`` for lookup and ``test_immune_on_both_sides_passes`` for playback.
    * - 3
      - Only the CI sample's noise tables are played back, so a wrong table of another cell reaches ``lib/``.
      - Built. ``make noise-lib`` plays back every table of each cell's written view and copies only the cells whose playback passed into ``lib/``, listing the others. The sample holds fa_1 B to COUT, positive unate with two side states.
@@ -183,3 +183,43 @@ Review of the third plan
      - medium
      - Playback parses the written noise view with our Liberty reader, and ``make noise-lib`` copies a view to ``lib/`` only after its playback passes.
      - The fault ``noise_tables_exchanged`` in ``signoff/sky130hd.toml`` rewrites the sample's views with the tables exchanged, and ``ovmargin playback`` fails on every table of nand2_1, naming arc, ``when`` and table.
+
+Fourth review
+-------------
+
+The fourth plan bisects from 0 to twice VDD, borrows each point's bracket from its neighbours, starts with seven loads, and hands ``write_path_spice`` a port-order file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R23
+     - Near the wide end the height equals the DC chain value within the resolution, so a bump at a borrowed bottom propagates and each such point would drop its arc.
+     - high
+     - A borrowed end moves outward by 5 mV; a check that still fails bisects the point over the whole range, and only a whole range that does not bracket is an error.
+     - ``tests/test_glitch.py``: ``test_neighbour_bracket_within_the_margin_bisects_normally`` (4 mV off on the wrong side bisects normally, 6 mV off falls back, for both tables), ``test_whole_range_that_does_not_bracket_fails_naming_the_point``, ``test_borrowed_bracket_that_fails_its_check_bisects_the_whole_range`` in ngspice, and ``test_dc_value_less_the_margin_is_the_bottom_without_wider_or_lighter_points``. The glitch files record the points that fell back per table and state.
+   * - R24
+     - A path endpoint three stages after the injected net passes a glitch that the table, judged at the end of four inverters, stops.
+     - high
+     - The endpoint lies at least ``chain_stages`` gates after the receiver.
+     - The path test is not built (``ovmargin:paths:glitch``).
+   * - R25
+     - A coupled glitch spends less time near its peak than the table's triangle, tens of millivolts where the table is steep.
+     - high
+     - Gated path cases sit where the table is flat within 5 mV over a quarter of the width either side, and the report gives the glitch's shape.
+     - The path test is not built (``ovmargin:paths:glitch``).
+   * - R26
+     - The cut at VDD can hide a ``when`` or default-group fault where both states lie above VDD.
+     - high
+     - The multi-state pin is chosen on heights cut at VDD, and playback adds a fixed point in a cell whose four corners lie below VDD in every state.
+     - ``tests/test_playback.py``: ``test_swapped_states_miss_at_the_fixed_point``, ``test_fixed_cell_follows_the_larger_spread`` in both orders and ``test_fixed_cell_never_has_a_corner_above_vdd``. ``tests/test_noise_lib.py``: ``test_multi_state_pin_has_states_20_mv_apart_below_vdd_in_one_cell`` and ``test_states_moved_to_another_when_miss_at_the_fixed_point`` on the committed sample view. The fault ``noise_when_misplaced`` runs the sample's playback in ngspice.
+   * - R27
+     - The budgets assumed 1000 steps a table, while a table cost thousands of transients.
+     - high
+     - A largest count of 4000 transients a table, the CI sample rebuilds only nand2_1 A's two tables, and the counts come from the measured cost.
+     - ``tests/test_glitch.py``: ``test_table_past_the_largest_transient_count_is_left_out_naming_its_count`` and ``test_recorded_transients_are_those_ngspice_ran``. ``doc/noise_tables.md`` gives the transients of every table and the nand2_1 benchmark, and ``doc/ci.md`` derives the sample's count.

@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import re
 import subprocess
 from pathlib import Path
@@ -9,7 +11,8 @@ from ovmargin import kits, liberty
 from ovmargin.liberty import merge, read, write
 from ovmargin.liberty.arcdump import cell_pins, compare, run, stimulus
 from ovmargin.noise import glitch
-from ovmargin.noise.playback import read_tables, wide_end
+from ovmargin.noise import playback
+from ovmargin.noise.playback import fixed_cell, lookup, read_tables, wide_end
 from ovmargin.spice.run import Runner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,6 +20,7 @@ VIEWS = sorted((ROOT / "lib").glob("*/*/*_ovmargin_*_noise.lib"))
 IDS = [view.parent.parent.name + "/" + view.parent.name for view in VIEWS]
 SAMPLE = ROOT / "lib" / "sky130hd" / "tt_025C_0v40"
 NAND = "sky130_fd_sc_hd__nand2_1"
+MULTI = "sky130_fd_sc_hd__fa_1"
 
 
 def test_the_sample_corner_has_a_noise_view():
@@ -114,3 +118,53 @@ def test_sample_point_dies_1_mv_below_and_propagates_1_mv_above(tmp_path):
     assert below[0] > 0.04, f"a bump 1 mV below the table height propagated: chain end down to {below[0]} V"
     assert above[0] <= 0.04, f"a bump 1 mV above the table height died: chain end down to {above[0]} V"
     assert min(below[1], above[1]) > 0.36
+
+
+# SAMPLE FILES
+
+def test_sample_glitch_file_holds_the_a_tables_of_the_whole_cell():
+    # CI rebuilds the sample's file and signoff compares it; the noise view is written from the whole file
+    sample = json.loads((SAMPLE / "noise" / "sample" / f"{NAND}.json").read_text())
+    whole = json.loads((SAMPLE / "noise" / "glitch" / f"{NAND}.json").read_text())
+    assert sample["arcs"] == ["A:Y"]
+    assert [group["table"] for group in sample["groups"]] == ["noise_immunity_low", "noise_immunity_high"]
+    assert sample["groups"] == [group for group in whole["groups"] if group["pin"] == "A"]
+    assert {key: value for key, value in sample.items() if key not in ("arcs", "groups")} == \
+        {key: value for key, value in whole.items() if key not in ("arcs", "groups")}
+
+
+def multi_state_tables():
+    view = read_tables(SAMPLE / "noise" / f"{MULTI}.lib")
+    states = [table for table in view if table.when is not None]
+    assert {table.table for table in states} == {"noise_immunity_low", "noise_immunity_high"}
+    return view, states
+
+
+@pytest.mark.parametrize("name", ["noise_immunity_low", "noise_immunity_high"])
+def test_multi_state_pin_has_states_20_mv_apart_below_vdd_in_one_cell(name):
+    # design review R26, on the committed sample view
+    _, states = multi_state_tables()
+    tables = [table for table in states if table.table == name]
+    assert len(tables) >= 2
+    cell = fixed_cell(tables)
+    assert cell is not None and cell.spread > 0.020
+
+
+def test_states_moved_to_another_when_miss_at_the_fixed_point():
+    view, _ = multi_state_tables()
+    truth = {(table.when, table.table): table for table in view}
+
+    def direct(group, points):
+        return {member.when: [lookup(truth[(member.when, member.table)], *point) for point in points]
+                for member in group}
+
+    # each state's tables under the when of the next state, as the planted fault writes them
+    moved = []
+    for name in ("noise_immunity_low", "noise_immunity_high"):
+        group = [table for table in view if table.table == name and table.when is not None]
+        for table, other in zip(group, group[1:] + group[:1]):
+            moved.append(dataclasses.replace(table, values=other.values))
+        moved += [table for table in view if table.table == name and table.when is None]
+    _, failures = playback.compare(moved, direct)
+    missed = {(row["when"], row["table"]) for row in failures if row["point"] == "fixed"}
+    assert {(table.when, table.table) for table in moved if table.when is not None} <= missed

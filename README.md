@@ -28,7 +28,7 @@ Set up and build the 0.4 V timing view of the sky130 cells, then run the tests a
 | `make KIT=... CORNER=... lib` | copies the merged view and the per-cell files into `lib/KIT/CORNER/` |
 | `make KIT=... CORNER=... noise-lib` | plays back every table of each cell's noise view against direct bisection (`ovmargin playback`), copies the views and glitch tables of the cells that pass into `lib/KIT/CORNER/noise/`, lists the others, and merges the committed cell views |
 | `make test` | pytest |
-| `make sample` | rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 with its transfer deck and closed-loop check, the noise views of nand2_1 and of fa_1 B to COUT written from the committed glitch tables and played back, sg13g2_inv_1 at tt_025C_1v20, INVx1_ASAP7_75t_R at tt_025C_0v40) on two cores, from an empty cache, against its counts of simulated decks and points per kit |
+| `make sample` | rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 with its transfer deck, closed-loop check and pin A's two glitch tables, the noise views of nand2_1 and of fa_1 B to COUT written from the committed glitch tables and played back, sg13g2_inv_1 at tt_025C_1v20, INVx1_ASAP7_75t_R at tt_025C_0v40) on the cores of `SAMPLE_CORES` (default 0,1), from an empty cache, against its counts of simulated decks and points per kit |
 | `make check` | the sample, then `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml` |
 | `make ci` | `test` and `check`, then prints `signoff/pending` |
 | `make roundtrip` | parses, writes and reparses every shipped Liberty file of the three kits and writes `doc/liberty_round_trip.md` (a user's run, not CI's) |
@@ -55,6 +55,6 @@ After `make noise-dc` at each corner of a kit, `ovmargin noise-report` writes th
 
 The method is in `doc/noise_method.md`.
 
-`ovmargin playback` reads written noise views, bisects each table directly in ngspice at three points off its grid, and exits 1 when a point is more than 10 mV off or a table's widest row lies more than 5 mV from its DC chain value. `ovmargin noise-tables` writes `doc/noise_tables.md` from the glitch files and playback records:
+`ovmargin glitch` bisects each table between 0 and twice VDD and prints the transients that each table and side state cost. `ovmargin playback` reads written noise views, bisects each table directly in ngspice at three points off its grid (and at one fixed point of a pin with several side states), cuts both sides at VDD, and exits 1 when a point is more than 10 mV off or a table's widest row lies more than 5 mV from its DC chain value. `ovmargin noise-tables` writes `doc/noise_tables.md` from the glitch files and playback records, with `--benchmark` for a cell's cost before and after a change of method:
 
     ovmargin playback --view build/sky130hd/tt_025C_0v40/noise/sky130_fd_sc_hd__nand2_1.lib --kit sky130hd --corner tt_025C_0v40 --build build/sky130hd/tt_025C_0v40 --kit-lib build/sky130hd/kit.lib

@@ -61,30 +61,36 @@ Each table of one side state is one deck (`ovmargin/spice/templates/glitch_heigh
 
 The bump is a triangle from the quiet level, `width` wide at half height. Every transient runs for twice the width plus 10 FO4 delays scaled by the load over four inverter inputs, with the largest time step a hundredth of the width. The deck reads the least and greatest voltage at the end of the chain. A bump propagates when that end comes within 10% of VDD of the rail opposite to its quiet level, and dies otherwise.
 
-The control block sets `h`, `w` and `cl` with `alterparam` and `reset` for each point, and bisects the height 12 times between 0 and the bracket's top, which resolves VDD/4096 (0.1 mV at 0.4 V). The top is the height found at the same load and the next narrower width, because the height falls as the width grows, or VDD at the first width. Before the steps, a bump of zero height must die and a bump at the top must propagate. A zero-height bump that propagates is an error. When the top is VDD and a full-supply bump dies, the point is immune and holds VDD. Any other top that does not propagate fails the point, naming it.
+The control block sets `h`, `w` and `cl` with `alterparam` and `reset` for each point and bisects the height between 0 and twice VDD. The table holds the measured height, above VDD where it lies there. Such a height is the bump that would have to pass the rail to propagate (for `noise_immunity_high` the input dips below ground), and the bumped input is a gate, so the deck stays within the models' range. A point where a bump of twice VDD dies is immune and holds twice VDD. A zero-height bump that propagates is an error for the point.
 
-ngspice's `echo` prints six digits, so the deck prints each step's height and the chain end's extreme, and Python replays the bisection at full precision with the same rule. A printed height that differs from the one the replay asks for, or a missing or unparsed line, is an error for the table.
+The range runs to twice VDD because of the table's shape. With the range cut at VDD, every point beyond the immune edge held VDD, and that edge runs diagonally across the table, because a heavier load needs a wider bump. Bilinear lookup cannot follow such a kink, so refinement chased it: nand2_1 A's `noise_immunity_low` grew to 28 widths by 17 loads, and buf_1 A, mux2i_2 S and fa_1 B to COUT passed 1000 points with midpoints still 10 to 24 mV off, each at the edge. Above VDD the height keeps rising smoothly.
+
+Each point borrows its bracket from points already bisected, because the height falls with the width and rises with the load. The narrower point at the same load and the heavier point at the same width give the top, and the wider point, the lighter point and the DC chain value give the bottom. Each borrowed end is moved outward by 5 mV, because near the wide end a neighbour, the DC value and the point itself lie within the resolution of each other (design review R23). The deck checks that a bump at the bottom dies and a bump at the top propagates. When either check fails, the point is bisected over the whole range from 0 to twice VDD, and only a whole range that does not bracket is an error. The steps then halve the bracket until it is no wider than VDD/2048 (0.2 mV at 0.4 V), at most 13 times, and the point's height is the middle of the final bracket. A deck bisects its points from the narrowest width to the widest and from the lightest load to the heaviest, so a point can borrow from one bisected earlier in the same deck.
+
+ngspice's `echo` prints six digits, so the deck prints each step's height and the chain end's extreme, and Python replays the bisection at full precision with the same rule and the same borrowed ends. A printed height that differs from the one the replay asks for, a missing or unparsed line, or a count of transients that differs from the analyses ngspice ran is an error for the table.
 
 ### Axes
 
-The width axis starts at the narrowest width at which a full-supply bump propagates into the lightest load, found by a log-scale bisection of the width over 10 steps between 0.1 and 100 FO4 delays. The widths then double. On nand2_1 A at 0.4 V the height falls as a function of the width over the load's own narrowest width, about 55 mV for each factor of e near the narrow end (8 mV from 1.0 to 1.1 times, 47 mV to 2 times, 146 mV to 15 times, the same within 4 mV at 1.39 and 24.0 fF). The midpoint of a doubling interval is then about 3 mV off a straight line, where a ratio of 2.5 is 5.6 mV off. Heavier loads are immune at the narrow end of the axis.
+The width axis starts at the narrowest width at which a full-supply bump propagates into the lightest load, the narrowest over the side states, found by a log-scale bisection of the width over 10 steps between 0.1 and 100 FO4 delays. The widths then double. Heavier loads hold heights above VDD at the narrow end of the axis.
 
 The wide end of a table is the DC chain limit of the transfer step. It is the `low_to_high` limit for `noise_immunity_low` and VDD less the `high_to_low` limit for `noise_immunity_high`. The grid's first deck stops at the first width where every load lies within 5 mV of that value, and the axis ends there. Its last row is therefore within 5 mV of the DC value by construction, and the playback checks that row again on the written view.
 
-The load axis starts with one inverter input and three loads of the kit's own index for the arc, picked near a geometric series up to the index's largest load (1.39, 9.13, 24.0 and 166.6 fF for nand2_1).
+The load axis starts with seven loads spaced geometrically from one inverter input to the largest load of the kit's index for the arc (1.39 to 166.6 fF for nand2_1, a ratio of 2.22).
 
 ### Refinement
 
-All side states of one pin and table share one grid, so that the default group's lowest height is taken point by point. Each round probes the midpoint of every interval along each axis and the centre of every cell, with two transients at the bilinear value plus and minus 5 mV. A probe fails unless the lower bump dies and the higher one propagates. An immune grid point enters the bilinear value as VDD. A failed edge probe splits its own interval, and a failed centre splits both of its intervals when neither is split already. A new point is bisected like the first grid, from its narrower neighbour. Refinement stops after six rounds of probes, or earlier when a round would take the grid past 1000 points. A table that is still off leaves its pin and table out, with the worst of its failed probes bisected in full.
+All side states of one pin and table share one grid, so that the default group's lowest height is taken point by point. Each round probes the midpoint of every interval along each axis and the centre of every cell, with two transients at the bilinear value plus and minus 5 mV. The lookup runs on the stored heights and is then cut at VDD, and the probe compares the height cut at VDD, so its upper transient is left out where the cut value lies within 5 mV of VDD. A probe whose bounding grid values all lie at or above VDD is left alone, since the whole interval lies above VDD. A probe fails unless the lower bump dies and the higher one propagates. A failed edge probe splits its own interval, and a failed centre splits both of its intervals when neither is split already. A new point borrows its bracket like the first grid. Refinement stops after six rounds of probes, or earlier when a round would take the grid past 1000 points. A table that is still off leaves its pin and table out, with the worst of its failed probes bisected in full.
 
-The grid's cost comes from the immune edge. Where a heavier load just stops propagating, the height rises to VDD and stays there, and a bilinear table cannot follow that bend between two grid lines. The bend runs diagonally across the table, from the narrowest width at the lightest load to about 50 times that width at the heaviest, so every split along it adds a whole row or column. At sky130 tt_025C_0v40 the tables of inv_1, nand2_1 and nor2_1 passed after three to five refinements at 18 to 28 widths and 10 to 17 loads. nand2_1's four tables took 250 decks and 23166 transients. The `noise_immunity_low` tables of buf_1 A, fa_1 B to COUT and mux2i_2 S were still off at the edge when the next refinement would have passed 1000 points, 24.4, 9.6 and 23.8 mV at their worst midpoints (`doc/noise_tables.md`). mux2i_2's six grids of two states took 846 decks and 82542 transients.
+The cost of a table is counted in transients, per table and side state, and the glitch file records it with the count of points that fell back to the whole range. A table that passes 4000 transients leaves its arc out with its count (design review R27). nand2_1's four tables at tt_025C_0v40 took 7227 transients (2342, 1632, 1715 and 1538) in 249 s on four cores, where the method with the range cut at VDD took 23166 transients in 1195 s on the same four cores (`ovmargin glitch`, 2026-12-21). Three of the four passed the first probe round, and A's `noise_immunity_low` took one refinement to 23 widths by 7 loads.
 
 ### Noise view
 
-`ovmargin noise-view` writes each cell's noise view from its timing view, its glitch file and its transfer record (`ovmargin/noise/view.py`). It keeps the timing view's cell and adds to each combinational timing group the two tables over the template `ovm_noise_RxC` (`input_noise_width` in the library's time unit, `total_output_net_capacitance` in its load unit), and the transfer figures of that side state as float attributes (`ovm_vil`, `ovm_vih`, `ovm_vol`, `ovm_voh`, `ovm_av`, `ovm_nml`, `ovm_nmh`, `ovm_nm`, `ovm_chain_low_to_high`, `ovm_chain_high_to_low`) that the header declares with `define`. A pin with one side state keeps its one timing group without `when`. A pin with several gets its states' tables in their own groups, and the default group holds the lowest height of the states at every grid point. A figure that the transfer step left out is replaced by a comment that gives the reason. A sample view of part of a cell names its arcs in the cell attribute `ovm_noise_arcs`, and its other groups hold no noise tables.
+`ovmargin noise-view` writes each cell's noise view from its timing view, its glitch file and its transfer record (`ovmargin/noise/view.py`). It keeps the timing view's cell and adds to each combinational timing group the two tables over the template `ovm_noise_RxC` (`input_noise_width` in the library's time unit, `total_output_net_capacitance` in its load unit), and the transfer figures of that side state as float attributes (`ovm_vil`, `ovm_vih`, `ovm_vol`, `ovm_voh`, `ovm_av`, `ovm_nml`, `ovm_nmh`, `ovm_nm`, `ovm_chain_low_to_high`, `ovm_chain_high_to_low`) that the header declares with `define`. A pin with one side state keeps its one timing group without `when`. A pin with several gets its states' tables in their own groups, and the default group holds the lowest height of the states at every grid point. The header's comment says what a height above VDD means and that a glitch from a rail is compared with the value cut at VDD. A figure that the transfer step left out is replaced by a comment that gives the reason. A sample view of part of a cell names its arcs in the cell attribute `ovm_noise_arcs`, and its other groups hold no noise tables.
 
 A cell whose timing view is left out at the corner, or one of whose tables is left out, gets `CELL.missing` with the reason instead of a view, and the merge lists it. OpenSTA and Yosys read the views with no warning, and OpenSTA's arcs of the noise view equal those of the timing cell files (`tests/test_noise_lib.py`).
 
 ### Playback
 
-`ovmargin playback` parses each written view and, for each pin, output and table, picks three points off the grid with a seed drawn from their names. The first lies in the last width interval, the second in the last load interval, and the third anywhere. Each point lies 10% to 40% of the way into its interval from either end, so it is never a grid point or a midpoint that refinement probed. At every point the table's bilinear value is compared with a bisection of 12 steps from VDD by the same deck and rule, in every side state. A default group is compared with the lowest direct height of its states. A point more than 10 mV off, or one with no direct height, is a miss. The widest row of each table that carries its chain limits must also lie within 5 mV of its DC chain value. The command prints every point and exits 1 on any miss. `make noise-lib` copies a cell's view to `lib/` only when its record holds no miss, and CI plays back the sample's views as an accuracy gate.
+`ovmargin playback` parses each written view and, for each pin, output and table, picks three points off the grid with a seed drawn from their names. The first lies in the last width interval, the second in the last load interval, and the third anywhere. Each point lies 10% to 40% of the way into its interval from either end, so it is never a grid point or a midpoint that refinement probed. At every point the table's bilinear value is compared with a bisection over the whole range by the same deck and rule, in every side state, both cut at VDD. An immune point therefore counts as VDD on both sides. A default group is compared with the lowest direct height of its states, and a state without a direct height makes the default group's point a miss too.
+
+A pin with several side states gets one fixed point more. The cut at VDD hides a difference between states wherever both lie above VDD, so the point sits 30% of the way into the grid cell whose four corners lie below VDD in every state and where the least difference between the states over those corners is largest (design review R26). It is compared for each state and for the default group. A point more than 10 mV off, or one with no direct height, is a miss. The widest row of each table that carries its chain limits must also lie within 5 mV of its DC chain value. The command prints every point, with the raw value where the cut changed it, and exits 1 on any miss. `make noise-lib` copies a cell's view to `lib/` only when its record holds no miss, and CI plays back the sample's views as an accuracy gate.
