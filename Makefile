@@ -100,20 +100,19 @@ $(BUILD)/noise/%.played: $(BUILD)/noise/%.view
 # compares the file with the committed one. The noise views of nand2_1 and of the multi-state pin
 # are written from the committed glitch files with this run's transfer figures and played back,
 # an accuracy gate. The committed nand2_1 file holds the same A tables as the sample's file
-# (tests/test_noise_lib.py). Prerequisites are order-only, so that a fault's copy of the build is
-# used as it stands and a fresh checkout makes what is missing.
+# (tests/test_noise_lib.py). Each target makes what it reads, so that a fault's build and command
+# run on a fresh checkout too; prerequisites that are built once are order-only, so that a fault's
+# copy of the build is used as it stands.
 NAND = sky130_fd_sc_hd__nand2_1
 MULTI = sky130_fd_sc_hd__fa_1
-MULTI_ARC = B:COUT
-SAMPLE_GLITCH = $(BUILD)/noise/sample
-noise-sample:
-	$(MAKE) glitch-sample
-	$(MAKE) noise-sample-view
-	$(MAKE) noise-sample-playback
+SAMPLE_GLITCH = $(BUILD)/noise/sample/$(NAND).json
+noise-sample: glitch-sample noise-sample-playback
 
-glitch-sample: | $(BUILD)/noise/$(NAND).done $(BUILD)/fo4.json
+glitch-sample: $(SAMPLE_GLITCH)
+
+$(SAMPLE_GLITCH): | $(BUILD)/noise/$(NAND).done $(BUILD)/fo4.json
 	$(OVM) glitch --kit $(KIT) --corner $(CORNER) --cell $(NAND) --kit-lib $(KITLIB) --build $(BUILD) --arc A:Y \
-	    --out $(SAMPLE_GLITCH)/$(NAND).json
+	    --out $@
 
 noise-sample-view: | $(BUILD)/cells/$(NAND).done $(BUILD)/noise/$(NAND).done $(BUILD)/noise/$(MULTI).done
 	$(OVM) noise-view --timing $(BUILD)/cells/$(NAND).lib --glitch $(LIBDIR)/noise/glitch/$(NAND).json \
@@ -121,7 +120,7 @@ noise-sample-view: | $(BUILD)/cells/$(NAND).done $(BUILD)/noise/$(NAND).done $(B
 	$(OVM) noise-view --timing $(LIBDIR)/cells/$(MULTI).lib --glitch $(LIBDIR)/noise/sample/$(MULTI).json \
 	    --transfer $(BUILD)/noise/$(MULTI).json --kit $(KIT) --corner $(CORNER) --out $(BUILD)/noise/$(MULTI).lib
 
-noise-sample-playback: | $(KITLIB) $(BUILD)/fo4.json
+noise-sample-playback: noise-sample-view | $(KITLIB) $(BUILD)/fo4.json
 	$(PLAYBACK) --view $(BUILD)/noise/$(NAND).lib $(BUILD)/noise/$(MULTI).lib --json $(BUILD)/noise/sample.playback.json
 
 lib: views
