@@ -24,7 +24,7 @@ First review
      - Playback and path misses were to be pending rows, which end SIGNOFF OPEN with exit 0.
      - high
      - Playback, timed paths and path glitches exit non-zero on a miss and never stand in pending.
-     - ``ovmargin playback`` exits 1 on any miss, and ``make noise-sample-playback`` runs it in CI on the sample's noise views. Its three points per table reach a wrong entry only when one lands in a cell next to it, so the sample's nand2_1 noise view, written in CI from the committed glitch tables, is also a ``[[rebuilt]]`` entry that must equal the committed view within 1%. The fault ``noise_entry_20mv`` in ``signoff/sky130hd.toml`` adds 20 mV to one entry of nand2_1 A's ``noise_immunity_low`` table, and the rebuilt check fails on that entry. A wrong height measured into the committed tables themselves is caught only where playback lands.
+     - ``ovmargin playback`` exits 1 on any miss, and ``make noise-sample-playback`` runs it in CI on the sample's noise views. Its three points per table reach a wrong entry only when one lands in a cell next to it, so the sample's nand2_1 noise view, written in CI from the committed glitch tables, is also a ``[[rebuilt]]`` entry that must equal the committed view within 1%. The fault ``noise_entry_20mv`` in ``signoff/sky130hd.toml`` adds 20 mV to one entry of each pin A ``noise_immunity_low`` table that the writer writes. The writer test ``test_written_view_holds_each_state_under_its_own_when`` fails on that entry, and so does the rebuilt check of the sample's nand2_1 view where the sample has been built (0.2263 against 0.2463 V in a fault run on a fresh clone, 2026-12-21). The fault names the writer test, because signoff runs a check on a copy without the fault's build, and a fresh clone holds no built view to compare. A wrong height measured into the committed tables themselves is caught only where playback lands.
    * - R3
      - ebufn_4's enable pin was treated as an ordinary arc, and its floating output was read as a logic level.
      - high

@@ -393,28 +393,40 @@ def test_refinement_leaves_a_cell_above_vdd_alone_and_splits_one_that_crosses_it
     assert glitch.splits(grid, failed[one]) == ({1}, {0})
 
 
+def ridge_judge(table, width, load, bump):
+    """A 30 mV ridge in load at 4.5 fF, between grid loads 1 and 8 fF, that the first grid cannot see."""
+    ridge = 0.03 * max(0.0, 1 - abs(load - 4.5e-15) / 3.5e-15)
+    return bump >= height(0.17, width, load) + ridge
+
+
 def test_table_past_the_largest_transient_count_is_left_out_naming_its_count(monkeypatch):
     monkeypatch.setattr(glitch, "MOST_TRANSIENTS", 300)
     one = table()
     grid = Grid([one], {one: 0.17}, loads=list(LOADS))
     with pytest.raises(GlitchError, match=r"when B noise_immunity_low: (\d+) transients at .*, past the largest "
-                                          r"count of 300 a table") as raised:
+                                          r"count of 300 a table$") as raised:
         glitch.solve(FakeDecks(judge_of(0.17)), setting(), grid)
     assert int(re.search(r"(\d+) transients", str(raised.value)).group(1)) == grid.transients[one] > 300
+
+
+def test_table_past_the_count_after_a_probe_round_names_its_worst_midpoint(monkeypatch):
+    # round 1 on 16 widths and 4 loads ends at 947 transients with 41 probes off; its refinement
+    # passes 1500
+    monkeypatch.setattr(glitch, "MOST_TRANSIENTS", 1500)
+    one = table()
+    grid = Grid([one], {one: 0.17}, loads=[1e-15, 8e-15, 40e-15, 160e-15])
+    with pytest.raises(GlitchError, match=r"past the largest count of 1500 a table; .* midpoints still off in round "
+                                          r"1, on 16 widths and 4 loads; the worst at width .* off by (\S+) mV"):
+        glitch.solve(FakeDecks(ridge_judge), setting(), grid)
 
 
 def test_refinement_adds_the_interval_whose_midpoint_is_off(monkeypatch):
     # rounds and points enough for the fake's immune edge as well
     monkeypatch.setattr(glitch, "PROBE_ROUNDS", 8)
     monkeypatch.setattr(glitch, "GRID_POINTS", 100000)
-    # a 30 mV ridge in load at 4.5 fF, between grid loads 1 and 8 fF, that the first grid cannot see
-    def judge(table, width, load, bump):
-        ridge = 0.03 * max(0.0, 1 - abs(load - 4.5e-15) / 3.5e-15)
-        return bump >= height(0.17, width, load) + ridge
-
     one = table()
     grid = Grid([one], {one: 0.17}, loads=[1e-15, 8e-15, 40e-15, 160e-15])
-    glitch.solve(FakeDecks(judge), setting(), grid)
+    glitch.solve(FakeDecks(ridge_judge), setting(), grid)
     assert grid.refinements >= 1
     assert min(abs(load - 4.5e-15) for load in grid.loads) < 1e-24
 

@@ -38,6 +38,10 @@ class GlitchError(Exception):
     pass
 
 
+class TransientLimit(GlitchError):
+    """A table passed MOST_TRANSIENTS."""
+
+
 @dataclass(frozen=True)
 class Table:
     """One noise table of one side state."""
@@ -603,15 +607,15 @@ class Grid:
     def fallbacks(self, table):
         return sum(point.whole for point in self.points[table].values())
 
-    def run(self, decks, jobs):
+    def run(self, decks, jobs, limited=True):
         """Outcomes of jobs, each deck's transients counted to its table; a table past
         MOST_TRANSIENTS leaves its arc out (R27)."""
         outcomes = decks.run(jobs)
         for job, outcome in zip(jobs, outcomes):
             self.transients[job.table] += outcome.transients
-        for table in self.tables:
+        for table in self.tables if limited else ():
             if self.transients[table] > MOST_TRANSIENTS:
-                raise GlitchError(f"{table.label}: {self.transients[table]} transients at {len(self.widths)} widths "
+                raise TransientLimit(f"{table.label}: {self.transients[table]} transients at {len(self.widths)} widths "
                                   f"and {len(self.loads)} loads after {self.refinements} refinements, past the "
                                   f"largest count of {MOST_TRANSIENTS} a table")
         return outcomes
@@ -750,26 +754,36 @@ def solve(decks, setting, grid):
             raise GlitchError(widest_miss(grid, table, grid.widths))
 
     # Midpoint rule on both axes, on heights cut at VDD
+    last = None              # the failed probes of the last round, with the grid they were judged on
     for round_number in range(PROBE_ROUNDS):
-        failed = check_round(decks, grid, vdd)
-        off = sum(len(found) for found in failed.values())
-        print(f"{tables[0].cell} {tables[0].arc} {tables[0].name}: {len(grid.widths)} widths, {len(grid.loads)} "
-              f"loads, {off} midpoints off in round {round_number + 1}", flush=True)
-        if not off:
-            return grid
-        if round_number == PROBE_ROUNDS - 1:
-            raise GlitchError(last_round(decks, grid, failed, vdd, f"after {PROBE_ROUNDS - 1} refinements"))
-        split_widths, split_loads = splits(grid, [probe for found in failed.values() for probe in found])
-        widths, loads = midpoints(grid.widths), midpoints(grid.loads)
-        size = (len(grid.widths) + len(split_widths)) * (len(grid.loads) + len(split_loads))
-        if size > GRID_POINTS:
-            raise GlitchError(last_round(decks, grid, failed, vdd, f"at {len(grid.widths)} widths and "
-                                         f"{len(grid.loads)} loads, where refinement {grid.refinements + 1} "
-                                         f"would take the grid to {size} points, past {GRID_POINTS}"))
-        grid.widths = sorted(grid.widths + [widths[number] for number in split_widths])
-        grid.loads = sorted(grid.loads + [loads[number] for number in split_loads])
-        grid.refinements += 1
-        fill(decks, grid)
+        try:
+            failed = check_round(decks, grid, vdd)
+            off = sum(len(found) for found in failed.values())
+            print(f"{tables[0].cell} {tables[0].arc} {tables[0].name}: {len(grid.widths)} widths, "
+                  f"{len(grid.loads)} loads, {off} midpoints off in round {round_number + 1}", flush=True)
+            if not off:
+                return grid
+            last = Probed(failed, list(grid.widths), list(grid.loads),
+                          {table: grid.array(table) for table in tables}, round_number + 1)
+            if round_number == PROBE_ROUNDS - 1:
+                raise GlitchError(last_round(decks, grid, last, vdd, f"after {PROBE_ROUNDS - 1} refinements"))
+            split_widths, split_loads = splits(grid, [probe for found in failed.values() for probe in found])
+            widths, loads = midpoints(grid.widths), midpoints(grid.loads)
+            size = (len(grid.widths) + len(split_widths)) * (len(grid.loads) + len(split_loads))
+            if size > GRID_POINTS:
+                raise GlitchError(last_round(decks, grid, last, vdd, f"at {len(grid.widths)} widths and "
+                                             f"{len(grid.loads)} loads, where refinement {grid.refinements + 1} "
+                                             f"would take the grid to {size} points, past {GRID_POINTS}"))
+            grid.widths = sorted(grid.widths + [widths[number] for number in split_widths])
+            grid.loads = sorted(grid.loads + [loads[number] for number in split_loads])
+            grid.refinements += 1
+            fill(decks, grid)
+        except TransientLimit as error:
+            if last is None:
+                raise
+            raise GlitchError(f"{error}; " + last_round(decks, grid, last, vdd, f"in round {last.round}, on "
+                                                        f"{len(last.widths)} widths and {len(last.loads)} loads")) \
+                from None
     return grid
 
 
@@ -822,20 +836,29 @@ def check_round(decks, grid, vdd):
     return failed
 
 
-def last_round(decks, grid, failed, vdd, where):
-    """The reason for a table still off: the worst failed probe, bisected in full, both sides cut
-    at VDD."""
+@dataclass
+class Probed:
+    failed: dict             # Table -> [(width, load, axis)] that failed
+    widths: list
+    loads: list
+    values: dict             # Table -> heights on widths by loads
+    round: int
+
+
+def last_round(decks, grid, probed, vdd, where):
+    """The reason for a table still off: the worst failed probe, bisected in full, against the grid
+    it was judged on, both sides cut at VDD. These transients count to the table but pass no limit."""
     jobs = []
-    for table, probes in failed.items():
+    for table, probes in probed.failed.items():
         if probes:
             tasks = [Bisect(f"m{number}", width, load) for number, (width, load, _) in enumerate(probes)]
             jobs.append(Job(table, tasks))
     worst = None
-    for job, result in zip(jobs, grid.run(decks, jobs)):
-        values = grid.array(job.table)
+    for job, result in zip(jobs, grid.run(decks, jobs, limited=False)):
         for task in job.tasks:
             direct = cut(result[task.name].value, vdd)
-            interpolated = cut(bilinear(grid.widths, grid.loads, values, task.width, task.load), vdd)
+            interpolated = cut(bilinear(probed.widths, probed.loads, probed.values[job.table], task.width,
+                                        task.load), vdd)
             error = abs(interpolated - direct)
             if worst is None or error > worst[0]:
                 worst = (error, job.table, task, direct, interpolated)
