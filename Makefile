@@ -20,7 +20,7 @@ LIBDIR = lib/$(KIT)/$(CORNER)
 # CI sample; each kit's counts are its simulated decks, then points (derived in doc/ci.md)
 SAMPLE_CORES = 0,1
 SAMPLE_KITS = sky130hd ihp-sg13g2 asap7
-SAMPLE_COUNTS_sky130hd = 96 3440
+SAMPLE_COUNTS_sky130hd = 124 8050
 SAMPLE_COUNTS_ihp-sg13g2 = 36 1220
 SAMPLE_COUNTS_asap7 = 18 540
 SAMPLE_STEPS = $(MAKE) KIT=sky130hd CORNER=tt_025C_0v40 CELLS=sky130_fd_sc_hd__nand2_1 views && \

@@ -69,7 +69,7 @@ First review
      - Only the width axis of the noise tables was refined, and a point between two loads was 20.5 mV off.
      - high
      - Both axes are refined by the midpoint rule.
-     - The timing grids refine both axes (``ovmargin/timing/characterise.py``), and so do the glitch grids (``tests/test_glitch.py``, ``test_refinement_adds_the_interval_whose_midpoint_is_off``, a 30 mV ridge between two loads). The playback of a2bb2o_1 B1 at (400 us, 100.5 fF) waits for its glitch tables (``ovmargin:noise:sky130hd/sky130_fd_sc_hd__a2bb2o_1/tt_025C_0v40``).
+     - The timing grids refine both axes (``ovmargin/timing/characterise.py``), and so do the glitch grids (``tests/test_glitch.py``, ``test_refinement_adds_the_interval_whose_midpoint_is_off``, a 30 mV ridge between two loads). The playback of a2bb2o_1 B1 at (400 us, 100.5 fF) has no table to read: B1's ``noise_immunity_low`` was left out at the transient count with a midpoint 12.7 mV off at 437 us and 115 fF (``ovmargin:noise:sky130hd/sky130_fd_sc_hd__a2bb2o_1/tt_025C_0v40``).
    * - R12
      - The width axis was to end within 1 mV of the DC value, which the height reaches only at widths near a second.
      - medium

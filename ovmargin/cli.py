@@ -49,7 +49,7 @@ def command_glitch(args):
         sys.exit(f"ovmargin glitch: {args.cell}: {' '.join(str(error).split())}")
     for group in result["groups"]:
         for state in group["states"]:
-            print(f"{args.cell} {group['pin']} to {group['output']} when {state['when']} {group['table']}: "
+            print(f"{args.cell} {group['pin']} to {group['output']} when {state['when'] or '1'} {group['table']}: "
                   f"{len(group['widths'])} x {len(group['loads'])}, {state['transients']} transients")
     print(f"{args.cell} at {args.corner}: {len(result['groups'])} glitch tables, {len(result['left_out'])} left out, "
           f"{sum(state['transients'] for group in result['groups'] for state in group['states'])} transients in "
