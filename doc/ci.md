@@ -42,11 +42,13 @@ The noise sample adds a fixed count to sky130: the transfer deck of nand2_1 (one
 
 ## Noise sample
 
-`make noise-sample` writes the noise views of nand2_1 (both pins, one side state each) and of fa_1 B to COUT (positive unate, two side states) at tt_025C_0v40 and plays them back. It runs the transfer deck of fa_1 (nand2_1's runs already for the loop check), and the views take this run's transfer figures, this run's nand2_1 timing view and the committed fa_1 timing view. The glitch tables come from the committed files `lib/sky130hd/tt_025C_0v40/noise/glitch/sky130_fd_sc_hd__nand2_1.json` and `lib/sky130hd/tt_025C_0v40/noise/sample/sky130_fd_sc_hd__fa_1.json`, because one table costs thousands of transients. nand2_1's four tables took 250 decks and 23166 transients, 1195 s on four cores, and fa_1 B to COUT took 262 decks and 31081 transients, 3093 s on four cores (2026-12-21). That is several times the CI budget, so the rebuild of the glitch tables in CI stands in `signoff/pending` (`ovmargin:noise:ci-rebuild`). The playback then bisects every table and state directly at three points off its grid, and its misses fail CI.
+`make noise-sample` rebuilds nand2_1 A's two glitch tables from ngspice (`ovmargin glitch --arc A:Y`, into `build/sky130hd/tt_025C_0v40/noise/sample/`), and a `[[rebuilt]]` entry compares the file with the committed `lib/sky130hd/tt_025C_0v40/noise/sample/sky130_fd_sc_hd__nand2_1.json` byte for byte. It then writes the noise views of nand2_1 (both pins, one side state each) and of fa_1 B to COUT (positive unate, two side states) from the committed glitch files, with this run's transfer figures, this run's nand2_1 timing view and the committed fa_1 timing view, and plays them back. The committed nand2_1 file holds the same A tables as the sample's file (`tests/test_noise_lib.py`), so the view of nand2_1 carries the tables that CI rebuilt. Playback bisects every table and state directly at three points off its grid, and fa_1's tables at one fixed point more, and its misses fail CI.
 
-The noise sample adds seven decks and 253 points to sky130: the transfer deck of fa_1 (37 points) and six playback decks, one per table and state (four of nand2_1 with 30 points each and two of fa_1 with 42 each). A rebuild of the sky130 sample from an empty cache in a clean clone simulated 84 decks and 3020 points in 638 s of wall time on cores 6 and 7 while other runs shared the machine (`python -m ovmargin.budget --kit build/sky130hd 999 99999` over the sky130 steps of `make sample`, 2026-12-21), and played back 21 points within 2.5 mV. The counts rose to 96 decks and 3440 points, which keeps a margin of 14% on both.
+The other tables of the sample come from committed files. nand2_1 B's two tables cost 3253 transients more, and fa_1 B to COUT's four tables 12272 (3430 for the `noise_immunity_high` table that passed, and 8842 for the `noise_immunity_low` table that was left out, `signoff/pending`). At the cost per transient below for nand2_1, and 1.9 times that for fa_1 (0.40 against 0.21 s a transient in the runs of the earlier method), they would add about 32 minutes on two cores. That is past the sample's row of the CI budget, so `ovmargin:noise:ci-rebuild` stands in `signoff/pending` for them.
 
-fa_1 B to COUT was chosen by measurement. Its two side states have DC chain values 33.8 mV apart in both directions (167.4 and 201.2 mV low to high, `make KIT=sky130hd CORNER=tt_025C_0v40 noise-dc`), against 11.2 mV for A to COUT and 22.5 mV for CIN to COUT. In its bisected `noise_immunity_high` table the states differ by up to 35.7 mV, at 4.64 ms and 1.39 fF (252.0 mV when !A&CIN against 216.3 mV when A&!CIN). In the `noise_immunity_high` table measured for A to COUT the states differ by at most 12.1 mV, at 5.24 ms and 1.39 fF. The `noise_immunity_low` table of B to COUT did not pass: after four refinements it stood at 37 widths and 22 loads, and a fifth would have taken it past 1000 points with one midpoint 9.6 mV off at the immune edge. The sample view therefore holds only the high table of B to COUT, which its cell attribute `ovm_noise_arcs` names, and the low table stands in `signoff/pending`.
+A glitch table costs its transients. A rebuild of the sky130 sample from an empty cache in a clean clone of d979210 simulated 108 decks and 7058 points on cores 0 and 1, in 944 s of wall time while glitch runs loaded the other six cores (`make check` with the sky130 count raised, 2026-12-21). Its 30 glitch decks ran 4254 transients in 616 s of ngspice time, 0.145 s a transient with each deck's model load included. Of those, the rebuild of nand2_1 A's tables took 24 decks and 3974 transients (2342 and 1632, the same as the committed file), and playback 6 decks and 280 transients. The rest of the sample took 78 decks and 2804 points as before. The counts rose to 124 decks and 8050 points, which keeps a margin of 14% on both, and at 0.145 s a transient the glitch part takes about 10 minutes of ngspice time, 5 minutes on two cores.
+
+fa_1 B to COUT was chosen by measurement, on heights cut at VDD (design review R26). In its `noise_immunity_high` table the two states differ by at least 35.4 mV at all four corners of the cell from 4.64 to 9.28 ms and from 1.39 to 3.06 fF, where both lie below VDD (252.1 against 216.3 mV at 4.64 ms and 1.39 fF), and playback's fixed point sits inside that cell at 6.03 ms and 1.89 fF. Of the other multi-state tables that passed, mux2i_2 A0 and A1 differ by at most 14.5 mV in such a cell, a2bb2o_1 B1 and B2 by 0.1 mV, and mux2i_2 S by 41.0 mV, but S changes sense between its two states. Its `noise_immunity_low` table did not pass, so the sample view holds only the high table of B to COUT, which its cell attribute `ovm_noise_arcs` names.
 
 The run behind these figures was `make sample PYTHON=.venv/bin/python` on 2026-12-20, from an empty cache. It took 854 s of wall time on cores 0 and 1 while other jobs shared the machine (the run of 2026-12-20 in the table above took 702 s for the same decks). The rebuilt sky130_fd_sc_hd__nand2_1.lib and sg13g2_inv_1.lib equal the committed cell files byte for byte.
 

@@ -83,6 +83,8 @@ All side states of one pin and table share one grid, so that the default group's
 
 The cost of a table is counted in transients, per table and side state, and the glitch file records it with the count of points that fell back to the whole range. A table that passes 4000 transients leaves its arc out with its count (design review R27). nand2_1's four tables at tt_025C_0v40 took 7227 transients (2342, 1632, 1715 and 1538) in 249 s on four cores, where the method with the range cut at VDD took 23166 transients in 1195 s on the same four cores (`ovmargin glitch`, 2026-12-21). Three of the four passed the first probe round, and A's `noise_immunity_low` took one refinement to 23 widths by 7 loads.
 
+inv_1, nand2_1 and nor2_1 passed every table with at most one refinement, at 1419 to 2342 transients a table. The cells with a second stage between the input and the output (buf_1, mux2i_2's select, a2bb2o_1 and fa_1) fail tens of midpoints in the first round. Their height rises steeply just below VDD, at widths of 60 to 440 us, and the cut at VDD bends the table there, so refinement passed the count of 4000 transients on those tables with the worst midpoint still 12 to 34 mV off, each just below VDD (`doc/noise_tables.md`, `signoff/pending`). The same cells' other tables passed at 1514 to 3201 transients.
+
 ### Noise view
 
 `ovmargin noise-view` writes each cell's noise view from its timing view, its glitch file and its transfer record (`ovmargin/noise/view.py`). It keeps the timing view's cell and adds to each combinational timing group the two tables over the template `ovm_noise_RxC` (`input_noise_width` in the library's time unit, `total_output_net_capacitance` in its load unit), and the transfer figures of that side state as float attributes (`ovm_vil`, `ovm_vih`, `ovm_vol`, `ovm_voh`, `ovm_av`, `ovm_nml`, `ovm_nmh`, `ovm_nm`, `ovm_chain_low_to_high`, `ovm_chain_high_to_low`) that the header declares with `define`. A pin with one side state keeps its one timing group without `when`. A pin with several gets its states' tables in their own groups, and the default group holds the lowest height of the states at every grid point. The header's comment says what a height above VDD means and that a glitch from a rail is compared with the value cut at VDD. A figure that the transfer step left out is replaced by a comment that gives the reason. A sample view of part of a cell names its arcs in the cell attribute `ovm_noise_arcs`, and its other groups hold no noise tables.
