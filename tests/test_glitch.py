@@ -409,6 +409,20 @@ def test_table_past_the_largest_transient_count_is_left_out_naming_its_count(mon
     assert int(re.search(r"(\d+) transients", str(raised.value)).group(1)) == grid.transients[one] > 300
 
 
+def test_left_out_entry_records_the_transients_of_each_state(monkeypatch):
+    monkeypatch.setattr(glitch, "MOST_TRANSIENTS", 300)
+    one, two = table(), table(when="!B")
+    grid = Grid([one, two], {one: 0.17, two: 0.18}, loads=list(LOADS))
+    with pytest.raises(GlitchError) as raised:
+        glitch.solve(FakeDecks(judge_of(0.17, scales={"!B": 2.0})), setting(), grid)
+    entry = glitch.left_entry(grid, raised.value)
+    counts = [grid.transients[one], grid.transients[two]]
+    assert counts[0] != counts[1]
+    assert entry["states"] == [{"when": "B", "transients": counts[0]}, {"when": "!B", "transients": counts[1]}]
+    assert entry["transients"] == sum(counts)
+    assert (entry["pin"], entry["table"], entry["reason"]) == ("A", "noise_immunity_low", str(raised.value))
+
+
 def test_table_past_the_count_after_a_probe_round_names_its_worst_midpoint(monkeypatch):
     # round 1 on 16 widths and 4 loads ends at 947 transients with 41 probes off; its refinement
     # passes 1500

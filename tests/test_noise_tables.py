@@ -42,7 +42,9 @@ def test_rows_give_the_wide_end_farthest_from_dc_and_the_worst_playback(tmp_path
            f"+3.4 | 1.0 | 1 |" in lines
     assert f"| {CELL} | A to COUT | noise_immunity_low | lowest over the states | 3 x 2 | 2 | 4040 | 14.00 | 500 " \
            f"|  |  |  | no direct height | 1 |" in lines
-    assert "The 2 tables of a side state took a median of 2020 transients a table and at most 2210." in lines
+    assert ("The 2 tables of a side state that were written took a median of 2020 transients a table and at most "
+            "2210. 1 left-out table records no transients of its side states, and the median leaves it out. The target "
+            "of a median of 2000 transients a table is missed (2020).") in lines
 
     # a left-out entry of an older file has no transients
     assert "| cell | arc | table | reason | transients |" in lines
@@ -107,14 +109,61 @@ def test_median_and_largest_over_unequal_counts(counts, tmp_path):
     # the lowest over the states is left out of the median
     assert any(line.startswith(f"| {CELL} | A to COUT | noise_immunity_low | lowest over the states | 3 x 2 | 2 | "
                                f"{counts[0] + counts[1]} |") for line in lines)
-    assert "The 3 tables of a side state took a median of 2210 transients a table and at most 3950." in lines
+    assert any(line.startswith("The 3 tables of a side state that were written took a median of 2210 transients a "
+                               "table and at most 3950.") for line in lines)
 
 
 def test_median_of_an_even_count_keeps_its_half(tmp_path):
     def odd(glitch):
         glitch["groups"][0]["states"][1]["transients"] = 2211
     lines = render([(files(tmp_path, [], odd)[0][0], "none")], RUN, KIT, CORNER).splitlines()
-    assert "The 2 tables of a side state took a median of 2020.5 transients a table and at most 2211." in lines
+    assert any(line.startswith("The 2 tables of a side state that were written took a median of 2020.5 transients a "
+                               "table and at most 2211.") for line in lines)
+
+
+def left_states(*counts):
+    def edit(glitch):
+        glitch["left_out"][0]["transients"] = sum(counts)
+        glitch["left_out"][0]["states"] = [{"when": when, "transients": count}
+                                           for when, count in zip(("!A&CIN", "A&!CIN"), counts)]
+    return edit
+
+
+@pytest.mark.parametrize("counts", [(4447, 4395), (4395, 4447)])
+def test_left_out_states_count_in_the_median_at_their_transients(counts, tmp_path):
+    lines = render([(files(tmp_path, [], left_states(*counts))[0][0], "none")], RUN, KIT, CORNER).splitlines()
+    # 1830, 2210, 4395 and 4447: the median is (2210 + 4395) / 2
+    assert ("The 2 tables of a side state that were written took a median of 2020 transients a table and at most "
+            "2210. With the 2 tables of a side state that were left out, each counted at the transients it took until "
+            "it stopped, the 4 took a median of 3302.5 and at most 4447. The target of a median of 2000 transients a "
+            "table is missed (3302.5).") in lines
+
+
+@pytest.mark.parametrize("first, verdict", [(1790, "met (2000)"), (1791, "missed (2000.5)")])
+def test_target_is_met_at_a_median_of_2000_and_missed_just_past(first, verdict, tmp_path):
+    def counts(glitch):
+        glitch["groups"][0]["states"][0]["transients"] = first
+        glitch["left_out"] = []
+    lines = render([(files(tmp_path, [], counts)[0][0], "none")], RUN, KIT, CORNER).splitlines()
+    assert any(line.endswith(f"The target of a median of 2000 transients a table is {verdict}.") for line in lines)
+
+
+def test_left_out_states_that_disagree_with_their_sum_fail(tmp_path):
+    def edit(glitch):
+        left_states(4447, 4395)(glitch)
+        glitch["left_out"][0]["transients"] = 8841
+    with pytest.raises(ReportError, match=f"^{CELL}: left-out B to COUT noise_immunity_low records 8841 transients, "
+                                          f"and its states 8842"):
+        render([(files(tmp_path, [], edit)[0][0], "none")], RUN, KIT, CORNER)
+
+
+def test_garbled_left_out_state_fails(tmp_path):
+    def edit(glitch):
+        left_states(4447, 4395)(glitch)
+        glitch["left_out"][0]["states"][1]["transients"] = "4395"
+    with pytest.raises(ReportError, match=f"^{CELL}: left-out B to COUT noise_immunity_low when A&!CIN has "
+                                          f"transients '4395', not a count"):
+        render([(files(tmp_path, [], edit)[0][0], "none")], RUN, KIT, CORNER)
 
 
 # BENCHMARK

@@ -1000,8 +1000,7 @@ def measure_cell(kit, corner, cell_name, kit_path, build, arcs=None, workers=Non
             solve(decks, setting, grid)
         except GlitchError as error:
             print(f"{label}: left out after {costs(grid)}: {error}", flush=True)
-            return {"pin": grid.tables[0].pin, "output": grid.tables[0].output, "table": grid.tables[0].name,
-                    "reason": str(error), "transients": sum(grid.transients.values())}
+            return left_entry(grid, error)
         print(f"{label}: {len(grid.widths)} widths, {len(grid.loads)} loads, {grid.refinements} refinements, "
               f"{costs(grid)}", flush=True)
         return None
@@ -1029,6 +1028,15 @@ def measure_cell(kit, corner, cell_name, kit_path, build, arcs=None, workers=Non
                         "fallbacks": grid.fallbacks(table)} for table in grid.tables]})
     out.write_text(json.dumps(result, indent=2, default=transfer.finite) + "\n")
     return result
+
+
+def left_entry(grid, error):
+    """The glitch file's record of a table left out: its reason and the transients it took, in all and
+    per side state."""
+    first = grid.tables[0]
+    return {"pin": first.pin, "output": first.output, "table": first.name, "reason": str(error),
+            "transients": sum(grid.transients.values()),
+            "states": [{"when": table.when, "transients": grid.transients[table]} for table in grid.tables]}
 
 
 # PLAYBACK'S DIRECT BISECTION

@@ -23,6 +23,9 @@ class ReportError(Exception):
     pass
 
 
+TARGET = 2000  # the median of transients a table that the architecture sets at sky130 0.4 V
+
+
 @dataclass
 class CellTables:
     cell: str
@@ -30,6 +33,8 @@ class CellTables:
     left: list
     counts: list  # transients of each table of one side state
     left_transients: int
+    left_counts: list  # transients of each left-out table of one side state, where the file records them
+    unrecorded: int  # left-out entries that record no transients of their side states
 
     @property
     def transients(self):
@@ -97,26 +102,54 @@ def tables_of(data, cell, record):
             rows.append((cell, arc, group["table"], "lowest over the states", *grid, str(sum(spent)), *axis,
                          "", "", "", worst, count))
 
-    # Older files have no transients in a left-out entry.
-    left, left_spent = [], 0
+    # Older files have no transients in a left-out entry, and no states; an entry left out before its
+    # grid ran (a missing DC value) has neither.
+    left, left_spent, left_counts, unrecorded = [], 0, [], 0
     for item in data["left_out"]:
         arc = f"{item['pin']} to {item['output']}"
         spent = transients(item, cell, f"left-out {arc} {item['table']}") if "transients" in item else None
+        each = [transients(state, cell, f"left-out {arc} {item['table']} when {state['when']}")
+                for state in item.get("states", [])]
+        if each and sum(each) != spent:
+            raise ReportError(f"{cell}: left-out {arc} {item['table']} records {spent} transients, and its states "
+                              f"{sum(each)}")
         left_spent += spent or 0
+        left_counts += each
+        unrecorded += not each
         left.append((cell, arc, item["table"], item["reason"], "" if spent is None else str(spent)))
-    return CellTables(cell, rows, left, counts, left_spent)
+    return CellTables(cell, rows, left, counts, left_spent, left_counts, unrecorded)
 
 
 def amount(value):
     return f"{value:.0f}" if value == int(value) else f"{value:.1f}"
 
 
-def summary(counts):
-    if not counts:
+def plural(count):
+    return f"{count} table{'s' if count != 1 else ''}"
+
+
+def summary(counts, left_counts, unrecorded):
+    """The median and largest count over the written tables of a side state, then over those with the
+    left-out ones, each counted at the transients it took until it stopped, against the target."""
+    if not counts and not left_counts:
         return "No table of a side state was measured."
-    tables = f"{len(counts)} table{'s' if len(counts) != 1 else ''}"
-    return (f"The {tables} of a side state took a median of {amount(statistics.median(counts))} transients a table "
-            f"and at most {max(counts)}.")
+    lines = []
+    if counts:
+        lines.append(f"The {plural(len(counts))} of a side state that were written took a median of "
+                     f"{amount(statistics.median(counts))} transients a table and at most {max(counts)}.")
+    every = counts + left_counts
+    median = statistics.median(every)
+    if left_counts:
+        lines.append(f"With the {plural(len(left_counts))} of a side state that were left out, each counted at the "
+                     f"transients it took until it stopped, the {len(every)} took a median of {amount(median)} and "
+                     f"at most {max(every)}.")
+    if unrecorded:
+        one = unrecorded == 1
+        lines.append(f"{unrecorded} left-out table{'' if one else 's'} record{'s' if one else ''} no transients of "
+                     f"{'its' if one else 'their'} side states, and the median leaves {'it' if one else 'them'} out.")
+    verdict = "met" if median <= TARGET else "missed"
+    lines.append(f"The target of a median of {TARGET} transients a table is {verdict} ({amount(median)}).")
+    return " ".join(lines)
 
 
 # BENCHMARK
@@ -174,6 +207,8 @@ def render(cells, run, kit, corner, benchmark=None):
     rows = [row for tables in found.values() for row in tables.rows]
     left = [row for tables in found.values() for row in tables.left]
     counts = [count for tables in found.values() for count in tables.counts]
+    left_counts = [count for tables in found.values() for count in tables.left_counts]
+    unrecorded = sum(tables.unrecorded for tables in found.values())
     row = benchmark_row(benchmark, found) if benchmark else None
 
     lines = [f"# Glitch tables of {kit} at {corner}", "",
@@ -186,7 +221,7 @@ def render(cells, run, kit, corner, benchmark=None):
              "states. The playback column gives the worst difference between the table and a direct bisection at "
              "points off the grid.", ""]
     lines += table_lines(COLUMNS, rows)
-    lines += ["", summary(counts)]
+    lines += ["", summary(counts, left_counts, unrecorded)]
     if left:
         lines += ["", "Left out:", ""]
         lines += table_lines(LEFT_COLUMNS, left)

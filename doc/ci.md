@@ -15,6 +15,7 @@
 | clean clone of b821e16, empty HOME, 2026-12-21, with the noise sample (views of nand2_1 and fa_1 B to COUT, played back), whole run under `taskset -c 0,1` while glitch runs used cores 2 to 7 | 2 | 728 passed in 468 s | 129 decks and 4518 points simulated, 569 s; playback of 21 points within 10 mV; both noise faults caught | 1111 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 | clean clone of 772defa, empty HOME, 2026-12-21, with the noise sample, the rebuilt noise view of nand2_1 and three noise faults, whole run under `taskset -c 0,1` while a glitch run used cores 2 to 7 | 2 | 728 passed in 433 s | 129 decks and 4518 points simulated, 760 s; playback of 21 points within 10 mV; the four faults caught | 1279 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 | clean clone of e40fbaa, empty HOME, 2026-12-21, after playback's direct bisection went through `direct_heights`, whole run under `taskset -c 0,1` | 2 | 728 passed in 416 s | 129 decks and 4518 points simulated, 749 s; playback of 21 points within 10 mV; the four faults caught | 1253 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
+| clean clone of a0dd19b, empty HOME, 2026-12-21, with the glitch bisection from 0 to 2 VDD and the rebuild of nand2_1 A's tables, whole run under `taskset -c 0,1` while a glitch run used other cores | 2 | 785 passed in 595 s | 108 decks and 7058 points simulated, 1560 s; playback of 24 points within 10 mV; rebuilt 3 of 3; the four faults caught | 2296 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 
 Against the first run, which rebuilt nand2_1 alone in 388 s, sg13g2_inv_1 adds about 300 s.
 
@@ -51,5 +52,7 @@ A glitch table costs its transients. A rebuild of the sky130 sample from an empt
 fa_1 B to COUT was chosen by measurement, on heights cut at VDD (design review R26). In its `noise_immunity_high` table the two states differ by at least 35.4 mV at all four corners of the cell from 4.64 to 9.28 ms and from 1.39 to 3.06 fF, where both lie below VDD (252.1 against 216.3 mV at 4.64 ms and 1.39 fF), and playback's fixed point sits inside that cell at 6.03 ms and 1.89 fF. Of the other multi-state tables that passed, mux2i_2 A0 and A1 differ by at most 14.5 mV in such a cell, a2bb2o_1 B1 and B2 by 0.1 mV, and mux2i_2 S by 41.0 mV, but S changes sense between its two states. Its `noise_immunity_low` table did not pass, so the sample view holds only the high table of B to COUT, which its cell attribute `ovm_noise_arcs` names.
 
 The run behind these figures was `make sample PYTHON=.venv/bin/python` on 2026-12-20, from an empty cache. It took 854 s of wall time on cores 0 and 1 while other jobs shared the machine (the run of 2026-12-20 in the table above took 702 s for the same decks). The rebuilt sky130_fd_sc_hd__nand2_1.lib and sg13g2_inv_1.lib equal the committed cell files byte for byte.
+
+A fresh clone of 3c653fe with no build folder ran `signoff run signoff/sky130hd.toml --only faults -v` under `taskset -c 0,1`, after the README's install of the virtual environment, and passed 4 of 4 in 2046 s (2026-12-21): each fault's build and command made what they read.
 
 The clones had no `../shared` beside them, so `signoff` judged the lock not applicable there. In CI a copy of `shared/` stands beside the clone and the lock is compared.

@@ -81,9 +81,11 @@ The load axis starts with seven loads spaced geometrically from one inverter inp
 
 All side states of one pin and table share one grid, so that the default group's lowest height is taken point by point. Each round probes the midpoint of every interval along each axis and the centre of every cell, with two transients at the bilinear value plus and minus 5 mV. The lookup runs on the stored heights and is then cut at VDD, and the probe compares the height cut at VDD, so its upper transient is left out where the cut value lies within 5 mV of VDD. A probe whose bounding grid values all lie at or above VDD is left alone, since the whole interval lies above VDD. A probe fails unless the lower bump dies and the higher one propagates. A failed edge probe splits its own interval, and a failed centre splits both of its intervals when neither is split already. A new point borrows its bracket like the first grid. Refinement stops after six rounds of probes, or earlier when a round would take the grid past 1000 points. A table that is still off leaves its pin and table out, with the worst of its failed probes bisected in full.
 
-The cost of a table is counted in transients, per table and side state, and the glitch file records it with the count of points that fell back to the whole range. A table that passes 4000 transients leaves its arc out with its count (design review R27). nand2_1's four tables at tt_025C_0v40 took 7227 transients (2342, 1632, 1715 and 1538) in 249 s on four cores, where the method with the range cut at VDD took 23166 transients in 1195 s on the same four cores (`ovmargin glitch`, 2026-12-21). Three of the four passed the first probe round, and A's `noise_immunity_low` took one refinement to 23 widths by 7 loads.
+The cost of a table is counted in transients, per table and side state, and the glitch file records it with the count of points that fell back to the whole range. A table that passes 4000 transients leaves its arc out with its count (design review R27). nand2_1's four tables at tt_025C_0v40 took 7227 transients (2342, 1632, 1715 and 1538) in 432 s on four cores, where the method with the range cut at VDD took 23214 transients in 1491 s on the same four cores, run one after the other from an empty cache (`ovmargin glitch --workers 4` under `taskset -c 4-7` at 6b3e10e and 3c653fe, 2026-12-21, the benchmark of `doc/noise_tables.md`). The rebuilt glitch file equals the committed one. Three of the four passed the first probe round, and A's `noise_immunity_low` took one refinement to 23 widths by 7 loads.
 
 inv_1, nand2_1 and nor2_1 passed every table with at most one refinement, at 1419 to 2342 transients a table. The cells with a second stage between the input and the output (buf_1, mux2i_2's select, a2bb2o_1 and fa_1) fail tens of midpoints in the first round. Their height rises steeply just below VDD, at widths of 60 to 440 us, and the cut at VDD bends the table there, so refinement passed the count of 4000 transients on those tables with the worst midpoint still 12 to 34 mV off, each just below VDD (`doc/noise_tables.md`, `signoff/pending`). The same cells' other tables passed at 1514 to 3201 transients.
+
+The target of a median of 2000 transients a table at sky130 0.4 V is missed. Over the seven cells' 84 tables of a side state, with each left-out table counted at the transients it took until it stopped, the median is 4400; the 33 tables that were written took a median of 2026. The miss comes from the cells with a second stage: 51 of the 84 tables, all theirs, were left out when refinement, chasing the steep rise just below VDD, took a state of their grid past 4000 (`ovmargin noise-tables`, `doc/noise_tables.md`).
 
 ### Noise view
 
