@@ -16,6 +16,7 @@
 | clean clone of 772defa, empty HOME, 2026-12-21, with the noise sample, the rebuilt noise view of nand2_1 and three noise faults, whole run under `taskset -c 0,1` while a glitch run used cores 2 to 7 | 2 | 728 passed in 433 s | 129 decks and 4518 points simulated, 760 s; playback of 21 points within 10 mV; the four faults caught | 1279 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 | clean clone of e40fbaa, empty HOME, 2026-12-21, after playback's direct bisection went through `direct_heights`, whole run under `taskset -c 0,1` | 2 | 728 passed in 416 s | 129 decks and 4518 points simulated, 749 s; playback of 21 points within 10 mV; the four faults caught | 1253 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 | clean clone of a0dd19b, empty HOME, 2026-12-21, with the glitch bisection from 0 to 2 VDD and the rebuild of nand2_1 A's tables, whole run under `taskset -c 0,1` while a glitch run used other cores | 2 | 785 passed in 595 s | 108 decks and 7058 points simulated, 1560 s; playback of 24 points within 10 mV; rebuilt 3 of 3; the four faults caught | 2296 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
+| clean clone of 0148113, empty HOME, 2026-12-21, with the left-out states' transients and the fa_1 rows, whole run under `taskset -c 0,1` | 2 | 792 passed in 527 s | 108 decks and 7058 points simulated, 1470 s; playback of 24 points within 10 mV; rebuilt 3 of 3; the four faults caught | 2099 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 
 Against the first run, which rebuilt nand2_1 alone in 388 s, sg13g2_inv_1 adds about 300 s.
 
