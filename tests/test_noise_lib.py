@@ -12,6 +12,7 @@ from ovmargin.liberty import merge, read, write
 from ovmargin.liberty.arcdump import cell_pins, compare, run, stimulus
 from ovmargin.noise import glitch
 from ovmargin.noise import playback
+from ovmargin.noise import view as noise_view
 from ovmargin.noise.playback import fixed_cell, lookup, read_tables, wide_end
 from ovmargin.spice.run import Runner
 
@@ -134,19 +135,17 @@ def test_sample_glitch_file_holds_the_a_tables_of_the_whole_cell():
 
 
 def multi_state_tables():
-    """Playback tables of the committed sample file of the multi-state pin, with their default groups."""
-    data = json.loads((SAMPLE / "noise" / "sample" / f"{MULTI}.json").read_text())
+    """Playback tables of the committed sample file of the multi-state pin, with their default groups,
+    read and taken lowest over the states as the noise view's writer does."""
+    found, _, _, vdd = noise_view.glitch_tables(SAMPLE / "noise" / "sample" / f"{MULTI}.json", MULTI, "sky130hd",
+                                                "tt_025C_0v40")
     view = []
-    for group in data["groups"]:
-        states = []
-        for state in group["states"]:
-            states.append(playback.Table(MULTI, group["pin"], group["output"], state["when"], group["table"],
-                                         np.array(group["widths"]), np.array(group["loads"]),
-                                         np.array(state["values"]), data["vdd"]))
-        lowest = np.min([state.values for state in states], axis=0)
-        view += states + [playback.Table(MULTI, group["pin"], group["output"], None, group["table"],
-                                         np.array(group["widths"]), np.array(group["loads"]), lowest, data["vdd"],
-                                         tuple(state.when for state in states))]
+    for noise in found.values():
+        axes = (np.array(noise.widths), np.array(noise.loads))
+        view += [playback.Table(MULTI, noise.pin, noise.output, when, noise.kind, *axes, np.array(values), vdd)
+                 for when, values in noise.states.items()]
+        view.append(playback.Table(MULTI, noise.pin, noise.output, None, noise.kind, *axes,
+                                   np.array(noise.lowest()), vdd, tuple(noise.states)))
     states = [table for table in view if table.when is not None]
     assert states and len({(table.pin, table.output) for table in view}) == 1
     return view, states
