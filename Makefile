@@ -29,7 +29,7 @@ SAMPLE_STEPS = $(MAKE) KIT=sky130hd CORNER=tt_025C_0v40 CELLS=sky130_fd_sc_hd__n
     $(MAKE) KIT=ihp-sg13g2 CORNER=tt_025C_1v20 CELLS=sg13g2_inv_1 views && \
     $(MAKE) KIT=asap7 CORNER=tt_025C_0v40 CELLS=INVx1_ASAP7_75t_R views
 
-.PHONY: views lib noise noise-lib noise-dc noise-sample glitch-sample noise-sample-view noise-sample-playback loop-sample test sample check ci clean roundtrip
+.PHONY: paths-check paths views lib noise noise-lib noise-dc noise-sample glitch-sample noise-sample-view noise-sample-playback loop-sample test sample check ci clean roundtrip
 
 views: $(VIEW)
 
@@ -148,7 +148,46 @@ sample:
 	$(PYTHON) -m ovmargin.budget $(foreach kit,$(SAMPLE_KITS),--kit build/$(kit) $(SAMPLE_COUNTS_$(kit))) -- \
 	    taskset -c $(SAMPLE_CORES) sh -c '$(SAMPLE_STEPS)'
 
-check: sample
+# PATHS
+# CI times the worst path of c17 at 0.4 V on each kit, an accuracy gate, and runs the coupled
+# glitches of designs/paths.toml on sky130, another; each kit's counts are decks, then points.
+PATH_CORNER = tt_025C_0v40
+PATH_KITS = sky130hd ihp-sg13g2 asap7
+TIMED_DESIGN = designs/c17.v
+PATH_CASES = designs/paths.toml
+PATH_RECORDS = build/paths/records
+PATH_COUNTS_sky130hd = 7 160
+PATH_COUNTS_ihp-sg13g2 = 3 3
+PATH_COUNTS_asap7 = 3 3
+PATH_STEPS = $(foreach kit,$(PATH_KITS),$(OVM) timed-path --kit $(kit) --corner $(PATH_CORNER) \
+    --design $(TIMED_DESIGN) --build build --json $(PATH_RECORDS)/timed_$(kit)_$(PATH_CORNER)_c17.json &&) \
+    $(OVM) path-glitch --cases $(PATH_CASES) --build build --json $(PATH_RECORDS)/glitch.json
+
+paths-check:
+	$(PYTHON) -m ovmargin.budget $(foreach kit,$(PATH_KITS),--kit build/$(kit) $(PATH_COUNTS_$(kit))) -- \
+	    taskset -c $(SAMPLE_CORES) sh -c '$(PATH_STEPS)'
+
+# A user's run: both designs at 0.4 V and at each kit's nominal corner, the glitch cases, and
+# the tables of doc/paths.md. A path past 10% still writes its record, and the report shows it.
+NOMINAL_sky130hd = tt_025C_1v80
+NOMINAL_ihp-sg13g2 = tt_025C_1v20
+NOMINAL_asap7 = tt_025C_0v70
+PATH_DESIGNS = c17 chain
+PATH_DATE = $(shell date +%Y-%m-%d)
+PATH_RUNS = $(foreach kit,$(PATH_KITS),$(foreach corner,$(PATH_CORNER) $(NOMINAL_$(kit)),$(foreach design,$(PATH_DESIGNS),$(kit):$(corner):$(design))))
+TIMED_COMMAND = ovmargin timed-path --kit $(1) --corner $(2) --design designs/$(3).v --build build
+paths:
+	rm -rf $(PATH_RECORDS)
+	mkdir -p $(PATH_RECORDS)
+	$(foreach run,$(PATH_RUNS),$(OVM) timed-path --kit $(word 1,$(subst :, ,$(run))) \
+	    --corner $(word 2,$(subst :, ,$(run))) --design designs/$(word 3,$(subst :, ,$(run))).v --build build \
+	    --json $(PATH_RECORDS)/timed_$(subst :,_,$(run)).json || true;)
+	$(OVM) path-glitch --cases $(PATH_CASES) --build build --json $(PATH_RECORDS)/glitch.json
+	$(OVM) path-report --out doc/paths.md --date $(PATH_DATE) \
+	    $(foreach run,$(PATH_RUNS),--timed "$(PATH_RECORDS)/timed_$(subst :,_,$(run)).json=$(call TIMED_COMMAND,$(word 1,$(subst :, ,$(run))),$(word 2,$(subst :, ,$(run))),$(word 3,$(subst :, ,$(run))))") \
+	    --glitch "$(PATH_RECORDS)/glitch.json=ovmargin path-glitch --cases $(PATH_CASES) --build build"
+
+check: sample paths-check
 	signoff run signoff/sky130hd.toml
 	signoff run signoff/ihp-sg13g2.toml
 	signoff run signoff/asap7.toml

@@ -44,12 +44,12 @@ First review
      - Yosys cannot map any design onto the studied cells alone.
      - high
      - Each library adds the kit's inverter, buffer, NAND2 and NOR2.
-     - The sky130 and sg13g2 views hold the kit's inverter, buffer, NAND2 and NOR2. The mapping test (``ovmargin:paths:mapping``) is not built.
+     - Every written view holds the kit's inverter, buffer, NAND2 and NOR2 where their timing views pass. ``tests/test_paths_mapping.py`` maps ``designs/c17.v`` and ``designs/chain.v`` onto every written timing view and fails on a cell outside the library. A subset without an inverter (buf_1 and a2bb2o_1) fails naming the library. The sky130hd tt_025C_0v30 view, which lost its inverter, NAND2 and NOR2 to left-out timing views, is a listed miss of that test and stands in ``signoff/pending``.
    * - R7
      - A 50% output crossing counted as propagation, so a glitch 10 mV above the table limit died in a chain.
      - high
      - Propagation means the output comes within 10% of the swing of the far rail. Case 1 of the second review shows that this rule is in turn optimistic for wide glitches.
-     - The glitch decks judge propagation at the end of the reference chain by the 10% far-rail rule (``tests/test_glitch.py``, ``test_rule_at_a_tenth_of_the_swing_from_the_far_rail`` at 9.9% and 10.1% for both tables and senses). ``tests/test_noise_lib.py`` plays one nand2_1 table point as two plain transients 1 mV either side, which die and propagate at the chain's end. The path test with three stages after the injected net (``ovmargin:paths:glitch``) is not built.
+     - The glitch decks judge propagation at the end of the reference chain by the 10% far-rail rule (``tests/test_glitch.py``, ``test_rule_at_a_tenth_of_the_swing_from_the_far_rail`` at 9.9% and 10.1% for both tables and senses). ``tests/test_noise_lib.py`` plays one nand2_1 table point as two plain transients 1 mV either side, which die and propagate at the chain's end. The path test judges the endpoint by the same rule (``ovmargin.noise.glitch.propagates``), five and six gates after the receiver (``make paths-check``, ``tests/test_paths.py`` at 9.9% and 10.1% for both endpoint levels).
    * - R8
      - ``report_dcalc`` does not print an arc's ``when``, so a dropped ``when`` went unseen.
      - high
@@ -207,12 +207,12 @@ The fourth plan bisects from 0 to twice VDD, borrows each point's bracket from i
      - A path endpoint three stages after the injected net passes a glitch that the table, judged at the end of four inverters, stops.
      - high
      - The endpoint lies at least ``chain_stages`` gates after the receiver.
-     - The path test is not built (``ovmargin:paths:glitch``).
+     - ``ovmargin path-glitch`` refuses a gated case whose endpoint lies fewer than ``chain_stages`` gates after the receiver (``tests/test_paths.py``). The gated cases of ``designs/paths.toml`` have five and six, in CI (``make paths-check``).
    * - R25
      - A coupled glitch spends less time near its peak than the table's triangle, tens of millivolts where the table is steep.
      - high
      - Gated path cases sit where the table is flat within 5 mV over a quarter of the width either side, and the report gives the glitch's shape.
-     - The path test is not built (``ovmargin:paths:glitch``).
+     - The gate refuses a case whose table changes by more than 5 mV over a quarter of the width (``tests/test_paths.py`` at 4.9 and 5.1 mV). ``doc/paths.md`` gives each glitch's time above two thirds and above 90% against a triangle's (0.966 to 1.024 and 0.929 to 1.075 at the above glitches), and the steep case on nand2_1 B at 175 us as a finding. ``tests/test_paths.py`` measures a PWL triangle and a flat-topped glitch in ngspice against a hand calculation.
    * - R26
      - The cut at VDD can hide a ``when`` or default-group fault where both states lie above VDD.
      - high

@@ -78,6 +78,17 @@ def command_loopcheck(args):
         raise SystemExit(f"loop check: {len(misses)} of {len(rows)} loops miss the largest square")
 
 
+def command_map(args):
+    from .paths.mapping import MappingError, map_design
+    try:
+        mapped = map_design(kits.load(args.kit), args.lib, args.design, args.out, args.work, args.top)
+    except MappingError as error:
+        sys.exit(f"ovmargin map: {error}")
+    for cell, count in mapped.cells.items():
+        print(f"{cell} {count}")
+    print(f"{mapped.top} on {mapped.library}: {sum(mapped.cells.values())} cells in {mapped.netlist}")
+
+
 def read_library(path):
     """The library at `path`, gzip or not, with a missing or unreadable file as a LibertyError."""
     try:
@@ -170,6 +181,53 @@ def command_roundtrip(args):
         Path(args.out).write_text(text)
 
 
+def command_timed_path(args):
+    from .paths import flow, timed
+    from .paths.export import PathError
+    try:
+        rows, record = flow.run_timed(args.kit, args.corner, args.design, args.build, args.workers)
+    except PathError as error:
+        sys.exit(f"ovmargin timed-path: {args.kit} {args.corner} {Path(args.design).stem}: {' '.join(str(error).split())}")
+    print(f"{args.kit} {args.corner} {Path(args.design).stem}: {record['start']} to {record['end']}, "
+          f"{record['side_inputs']}")
+    for row in rows:
+        print(f"  {row.edge} launch: OpenSTA {row.sta * 1e9:.4g} ns, ngspice {row.spice * 1e9:.4g} ns, "
+              f"{row.error * 100:+.2f}%")
+        for stage in row.stages:
+            if stage.cell:
+                print(f"    {stage.pin} ({stage.cell}) {stage.edge}: delay {stage.sta_delay * 1e9:.4g} against "
+                      f"{stage.spice_delay * 1e9:.4g} ns, slew {stage.sta_slew * 1e9:.4g} against "
+                      f"{stage.spice_slew * 1e9:.4g} ns")
+    if args.json:
+        flow.write_record(record, args.json)
+    misses = timed.judge(rows)
+    if misses:
+        sys.exit(f"ovmargin timed-path: {args.kit} {args.corner} {Path(args.design).stem}: " + "; ".join(misses))
+
+
+def command_path_glitch(args):
+    from .paths import coupled, flow
+    from .paths.export import PathError
+    try:
+        results, misses, record = flow.run_glitch(args.cases, args.build, args.workers)
+    except PathError as error:
+        sys.exit(f"ovmargin path-glitch: {' '.join(str(error).split())}")
+    for result in results:
+        receiver = result.receiver
+        print(f"{result.case.name}: net {receiver.net} into {receiver.label} {receiver.table_name}, load "
+              f"{receiver.load * 1e15:.4g} fF, {'gated' if result.case.gated else 'finding'}, "
+              f"{result.transients} transients")
+        for search, pair in result.searches.items():
+            for glitch in pair:
+                print(f"  {search}: coupling {glitch.coupling * 1e15:.5g} fF, height {glitch.height * 1e3:.2f} mV, "
+                      f"width {glitch.width * 1e6:.5g} us, table {glitch.table * 1e3:.2f} mV, endpoint "
+                      f"{glitch.extreme:.4f} V, {'reaches' if coupled.reaches(result, glitch) else 'dies'}")
+    if args.json:
+        flow.write_record(record, args.json)
+    if misses:
+        sys.exit("ovmargin path-glitch: " + "; ".join(misses))
+
+
 class EditAction(argparse.Action):
     """--set and --delete into one list, so that edits apply in command-line order."""
     def __call__(self, parser, namespace, value, option_string=None):
@@ -194,6 +252,9 @@ def main(argv=None):
     if argv[:1] == ["noise-tables"]:
         from .report.noise_tables import main as noise_tables
         return noise_tables(argv)
+    if argv[:1] == ["path-report"]:
+        from .report.paths import main as path_report
+        return path_report(argv)
     if argv[:1] == ["noise-view"]:
         from .noise.view import main as noise_view
         return noise_view(argv)
@@ -240,6 +301,7 @@ def main(argv=None):
     sub.add_parser("butterfly", help="PNG of the NAND2/NOR2 butterfly of the benchmark's least pairing")
     sub.add_parser("noise-view", help="noise view of one cell from its timing view and noise results, or their merge")
     sub.add_parser("noise-tables", help="Markdown table of the glitch tables and their playback")
+    sub.add_parser("path-report", help="Markdown tables of the timed paths and coupled glitches")
     sub.add_parser("playback", help="noise tables of written views against direct ngspice bisection; exits 1 on a miss")
 
     step = sub.add_parser("glitch", help="glitch propagation tables of one cell at one corner")
@@ -249,6 +311,30 @@ def main(argv=None):
     step.add_argument("--arc", action="append", metavar="PIN:OUTPUT", help="only these arcs (a sample)")
     step.add_argument("--out", metavar="FILE", help="default BUILD/noise/glitch/CELL.json")
     step.set_defaults(run=command_glitch)
+
+    step = sub.add_parser("map", help="map a design onto the kit's cells of a written library with Yosys")
+    step.add_argument("--kit", required=True)
+    step.add_argument("--lib", required=True)
+    step.add_argument("--design", required=True)
+    step.add_argument("--out", required=True)
+    step.add_argument("--top", help="default the design file's stem")
+    step.add_argument("--work", metavar="DIR", help="default OUT's stem plus .yosys, beside OUT")
+    step.set_defaults(run=command_map)
+
+    step = sub.add_parser("timed-path", help="worst path of a mapped design in ngspice against OpenSTA; exits 1 "
+                                             "past 10%")
+    corner_arguments(step)
+    step.add_argument("--design", required=True)
+    step.add_argument("--json", metavar="FILE")
+    step.set_defaults(run=command_timed_path)
+
+    step = sub.add_parser("path-glitch", help="coupled glitches below and above the noise table's limit in a "
+                                              "mapped path; exits 1 on a miss")
+    step.add_argument("--cases", required=True)
+    step.add_argument("--build", required=True)
+    step.add_argument("--workers", type=int)
+    step.add_argument("--json", metavar="FILE")
+    step.set_defaults(run=command_path_glitch)
 
     step = sub.add_parser("subset", help="a library with only the named cells and the templates they use")
     step.add_argument("-o", "--out", required=True)

@@ -12,8 +12,8 @@ Set up and build the 0.4 V timing view of the sky130 cells, then run the tests a
 | tool | used for |
 | --- | --- |
 | ngspice 45 | every measurement |
-| OpenSTA (`sta`) | reading the views, the arc dump (`tcl/arc_delays.tcl`) that proves round trip, subset, merge and scale, parse-time benchmark |
-| Yosys | reading the views (through `signoff`) |
+| OpenSTA (`sta`) | reading the views, the arc dump (`tcl/arc_delays.tcl`) that proves round trip, subset, merge and scale, parse-time benchmark, the worst path of a mapped design and its SPICE deck (`tcl/path_spice.tcl`, `tcl/path_case.tcl`) |
+| Yosys | reading the views (through `signoff`), mapping `designs/` onto the written views |
 | `signoff` | sign-off of the timing views against fresh ngspice runs and the kits' tables |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints. The kits are found through `$PDK_ROOT` and `$FLOW_HOME`.
@@ -29,7 +29,9 @@ Set up and build the 0.4 V timing view of the sky130 cells, then run the tests a
 | `make KIT=... CORNER=... noise-lib` | plays back every table of each cell's noise view against direct bisection (`ovmargin playback`), copies the views and glitch tables of the cells that pass into `lib/KIT/CORNER/noise/`, lists the others, and merges the committed cell views |
 | `make test` | pytest |
 | `make sample` | rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 with its transfer deck, closed-loop check and pin A's two glitch tables, the noise views of nand2_1 and of fa_1 B to COUT written from the committed glitch tables and played back, sg13g2_inv_1 at tt_025C_1v20, INVx1_ASAP7_75t_R at tt_025C_0v40) on the cores of `SAMPLE_CORES` (default 0,1), from an empty cache, against its counts of simulated decks and points per kit |
-| `make check` | the sample, then `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml` |
+| `make paths-check` | the timed path of `designs/c17.v` on each kit at tt_025C_0v40 and the coupled glitches of `designs/paths.toml` on sky130, both accuracy gates, on the cores of `SAMPLE_CORES` against each kit's counts of decks and points |
+| `make paths` | timed paths of both designs at tt_025C_0v40 and at each kit's nominal corner, the glitch cases, and the tables of `doc/paths.md` (a user's run) |
+| `make check` | the sample and `make paths-check`, then `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml` |
 | `make ci` | `test` and `check`, then prints `signoff/pending` |
 | `make roundtrip` | parses, writes and reparses every shipped Liberty file of the three kits and writes `doc/liberty_round_trip.md` (a user's run, not CI's) |
 
@@ -54,6 +56,15 @@ After `make noise-dc` at each corner of a kit, `ovmargin noise-report` writes th
     ovmargin butterfly --build build/sky130hd/tt_025C_0v40 --out doc/figures/butterfly_sky130hd_tt_025C_0v40.png
 
 The method is in `doc/noise_method.md`.
+
+## Paths
+
+`ovmargin map` maps a design onto the kit's cells of a written view with Yosys. `ovmargin timed-path` maps it, has OpenSTA write its worst path with `write_path_spice` for both launch edges, runs the decks in ngspice and exits 1 when the OpenSTA arrival lies more than 10% from the ngspice delay. `ovmargin path-glitch` couples an aggressor onto the nets that `designs/paths.toml` names and exits 1 when a glitch 10 mV below the receiver's table limit reaches the endpoint or one 10 mV above dies:
+
+    ovmargin timed-path --kit asap7 --corner tt_025C_0v40 --design designs/c17.v --build build
+    ovmargin path-glitch --cases designs/paths.toml --build build --json build/paths/records/glitch.json
+
+The method and the figures are in `doc/paths.md`.
 
 `ovmargin glitch` bisects each table between 0 and twice VDD and prints the transients that each table and side state cost. `ovmargin playback` reads written noise views, bisects each table directly in ngspice at three points off its grid (and at one fixed point of a pin with several side states), cuts both sides at VDD, and exits 1 when a point is more than 10 mV off or a table's widest row lies more than 5 mV from its DC chain value. `ovmargin noise-tables` writes `doc/noise_tables.md` from the glitch files and playback records, with `--benchmark` for a cell's cost before and after a change of method:
 

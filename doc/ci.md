@@ -1,6 +1,6 @@
 # CI
 
-`.ci/run` makes a virtual environment, installs the package with its test extras, checks that ngspice, sta, yosys and signoff are on the path and that `$PDK_ROOT` and `$FLOW_HOME` are set, and runs `make ci`. That target runs pytest, rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 with its transfer deck, loop check and noise views, sg13g2_inv_1 at tt_025C_1v20 and INVx1_ASAP7_75t_R at tt_025C_0v40) from ngspice on cores 0 and 1 within each kit's counts of simulated decks and points, runs `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml`, and prints `signoff/pending`.
+`.ci/run` makes a virtual environment, installs the package with its test extras, checks that ngspice, sta, yosys and signoff are on the path and that `$PDK_ROOT` and `$FLOW_HOME` are set, and runs `make ci`. That target runs pytest, rebuilds the CI sample (sky130_fd_sc_hd__nand2_1 at tt_025C_0v40 with its transfer deck, loop check and noise views, sg13g2_inv_1 at tt_025C_1v20 and INVx1_ASAP7_75t_R at tt_025C_0v40) from ngspice on cores 0 and 1 within each kit's counts of simulated decks and points, runs the path checks (`make paths-check`), runs `signoff run` on `signoff/sky130hd.toml`, `signoff/ihp-sg13g2.toml` and `signoff/asap7.toml`, and prints `signoff/pending`.
 
 | run | cores | pytest | sample | whole `.ci/run` | verdict |
 | --- | --- | --- | --- | --- | --- |
@@ -57,3 +57,15 @@ The run behind these figures was `make sample PYTHON=.venv/bin/python` on 2026-1
 A fresh clone of 3c653fe with no build folder ran `signoff run signoff/sky130hd.toml --only faults -v` under `taskset -c 0,1`, after the README's install of the virtual environment, and passed 4 of 4 in 2046 s (2026-12-21): each fault's build and command made what they read.
 
 The clones had no `../shared` beside them, so `signoff` judged the lock not applicable there. In CI a copy of `shared/` stands beside the clone and the lock is compared.
+
+## Path checks
+
+`make paths-check` runs after the sample, on the same two cores and under `python -m ovmargin.budget`. It times the worst path of `designs/c17.v` on each kit at tt_025C_0v40 (two decks a kit, one transient each) and runs the three coupled-glitch cases of `designs/paths.toml` on the sky130 chain (one deck a case, three bisections of 14 transients each). Both are accuracy gates and exit non-zero on a miss. `tests/test_paths_mapping.py` maps both designs onto every written timing view in pytest.
+
+| kit | simulated (decks, points) | counts (decks, points) |
+| --- | --- | --- |
+| sky130hd | 5, 128 | 7, 160 |
+| ihp-sg13g2 | 2, 2 | 3, 3 |
+| asap7 | 2, 2 | 3, 3 |
+
+The simulated figures are those of `make paths-check PYTHON=.venv/bin/python SAMPLE_CORES=2,3` in the work tree on 2026-12-22, with none of its decks in the cache, which took 75 s of wall time. The three glitch decks ran 126 transients. The counts keep a margin of at least 25% over that run, and its 75 s lie within the 5 minutes of the path checks' row of the CI budget.
