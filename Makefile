@@ -175,7 +175,6 @@ NOMINAL_asap7 = tt_025C_0v70
 PATH_DESIGNS = c17 chain
 PATH_DATE = $(shell date +%Y-%m-%d)
 PATH_RUNS = $(foreach kit,$(PATH_KITS),$(foreach corner,$(PATH_CORNER) $(NOMINAL_$(kit)),$(foreach design,$(PATH_DESIGNS),$(kit):$(corner):$(design))))
-TIMED_COMMAND = ovmargin timed-path --kit $(1) --corner $(2) --design designs/$(3).v --build build
 paths:
 	rm -rf $(PATH_RECORDS)
 	mkdir -p $(PATH_RECORDS)
@@ -184,8 +183,8 @@ paths:
 	    --json $(PATH_RECORDS)/timed_$(subst :,_,$(run)).json || true;)
 	$(OVM) path-glitch --cases $(PATH_CASES) --build build --json $(PATH_RECORDS)/glitch.json
 	$(OVM) path-report --out doc/paths.md --date $(PATH_DATE) \
-	    $(foreach run,$(PATH_RUNS),--timed "$(PATH_RECORDS)/timed_$(subst :,_,$(run)).json=$(call TIMED_COMMAND,$(word 1,$(subst :, ,$(run))),$(word 2,$(subst :, ,$(run))),$(word 3,$(subst :, ,$(run))))") \
-	    --glitch "$(PATH_RECORDS)/glitch.json=ovmargin path-glitch --cases $(PATH_CASES) --build build"
+	    $(foreach run,$(PATH_RUNS),--timed "$(PATH_RECORDS)/timed_$(subst :,_,$(run)).json=make paths") \
+	    --glitch "$(PATH_RECORDS)/glitch.json=make paths"
 
 check: sample paths-check
 	signoff run signoff/sky130hd.toml

@@ -2,13 +2,7 @@
 # The caller sets ovm_library, ovm_verilog, ovm_top, ovm_input_slew (ns), ovm_load (pF),
 # ovm_start, ovm_end, ovm_through (output pins) and ovm_cases ({edge {pin level ...}}).
 
-read_liberty $ovm_library
-read_verilog $ovm_verilog
-link_design $ovm_top
-
-set_cmd_units -time ns -capacitance pF
-set_input_transition $ovm_input_slew [all_inputs]
-set_load $ovm_load [all_outputs]
+source [file join [file dirname [info script]] path_design.tcl]
 
 set through {}
 foreach pin $ovm_through {

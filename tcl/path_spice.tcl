@@ -2,13 +2,7 @@
 # The caller sets ovm_library, ovm_verilog, ovm_top, ovm_input_slew (ns), ovm_load (pF),
 # ovm_ports, ovm_models, ovm_power, ovm_ground and ovm_prefix.
 
-read_liberty $ovm_library
-read_verilog $ovm_verilog
-link_design $ovm_top
-
-set_cmd_units -time ns -capacitance pF
-set_input_transition $ovm_input_slew [all_inputs]
-set_load $ovm_load [all_outputs]
+source [file join [file dirname [info script]] path_design.tcl]
 
 # WORST PATH
 set worst [find_timing_paths -unconstrained -path_delay max -group_path_count 1]

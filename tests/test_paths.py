@@ -12,6 +12,7 @@ from ovmargin.paths.deck import node, read_written
 from ovmargin.paths.export import PathError, Point, Report
 from ovmargin.spice.deck import netlist_path
 from ovmargin.spice.run import Runner
+from ovmargin.timing.measure import Thresholds
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "paths"
@@ -100,7 +101,7 @@ def test_sta_accepts_the_port_file_and_writes_both_edges(c17):
 def test_timed_deck_includes_the_kit_netlist_and_loads_the_endpoint(c17):
     kit, netlist, found = c17
     header = liberty.facts(liberty.read(LIBRARY), str(LIBRARY))
-    texts = timed.decks(found, kit, CORNER, netlist, timed.Thresholds.of(header), LOAD)
+    texts = timed.decks(found, kit, CORNER, netlist, Thresholds.from_header(header), LOAD)
     assert set(texts) == set(export.EDGES)
     for text in texts.values():
         lines = text.splitlines()
@@ -453,8 +454,8 @@ def test_written_deck_without_tran_or_subckt_fails(tmp_path, cut):
 
 # TIMED MEASUREMENT
 
-THRESHOLDS = timed.Thresholds(input_rise=0.5, input_fall=0.45, output_rise=0.55, output_fall=0.4, lower_rise=0.1,
-                              lower_fall=0.2, upper_rise=0.9, upper_fall=0.8, derate=0.5)
+THRESHOLDS = Thresholds(input_rise=0.5, input_fall=0.45, output_rise=0.55, output_fall=0.4, lower_rise=0.1,
+                        lower_fall=0.2, upper_rise=0.9, upper_fall=0.8, derate=0.5)
 
 # a rises over 1 to 3 us, u1/Y falls over 4 to 8 us and y over 5 to 9 us
 WAVES = {"a": [(0.0, 0.0), (1e-6, 0.0), (3e-6, VDD), (1e-5, VDD)],

@@ -7,6 +7,7 @@ from .. import kits, liberty
 from ..noise import playback
 from ..spice.deck import netlist_path
 from ..spice.run import Runner
+from ..timing.measure import Thresholds
 from . import coupled, export as path_export, timed
 from .deck import read_written
 from .export import PathError
@@ -88,7 +89,7 @@ class MappedPath:
             raise PathError(str(error)) from None
         self.export = path_export.export(kit, self.library, self.mapped.netlist, self.mapped.top, self.input_slew,
                                          self.load, self.folder / "sta", self.netlist)
-        self.thresholds = timed.Thresholds.of(self.header)
+        self.thresholds = Thresholds.from_header(self.header)
 
     def describe(self):
         return {"kit": self.kit.name, "corner": self.corner.name, "design": self.design.stem,

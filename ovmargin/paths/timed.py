@@ -7,34 +7,17 @@ from .export import EDGES, PathError
 LIMIT = 0.10             # path delay, OpenSTA against ngspice
 
 
-@dataclass
-class Thresholds:
-    """Fractions of VDD, from the library header."""
-    input_rise: float
-    input_fall: float
-    output_rise: float
-    output_fall: float
-    lower_rise: float
-    lower_fall: float
-    upper_rise: float
-    upper_fall: float
-    derate: float
+def delay_level(thresholds, edge, first):
+    """The delay threshold of a path point, the input's for the launch point."""
+    if first:
+        return thresholds.input_rise if edge == "rise" else thresholds.input_fall
+    return thresholds.output_rise if edge == "rise" else thresholds.output_fall
 
-    @classmethod
-    def of(cls, header):
-        return cls(header.input_threshold_pct_rise / 100, header.input_threshold_pct_fall / 100,
-                   header.output_threshold_pct_rise / 100, header.output_threshold_pct_fall / 100,
-                   header.slew_lower_threshold_pct_rise / 100, header.slew_lower_threshold_pct_fall / 100,
-                   header.slew_upper_threshold_pct_rise / 100, header.slew_upper_threshold_pct_fall / 100,
-                   header.slew_derate_from_library)
 
-    def delay_level(self, edge, first):
-        if first:
-            return self.input_rise if edge == "rise" else self.input_fall
-        return self.output_rise if edge == "rise" else self.output_fall
-
-    def slew_levels(self, edge):
-        return (self.lower_rise, self.upper_rise) if edge == "rise" else (self.lower_fall, self.upper_fall)
+def slew_levels(thresholds, edge):
+    if edge == "rise":
+        return thresholds.lower_rise, thresholds.upper_rise
+    return thresholds.lower_fall, thresholds.upper_fall
 
 
 @dataclass
@@ -78,8 +61,8 @@ def control(report, vdd, thresholds, step, stop):
     for index, point in enumerate(report.points):
         name = path_deck.node(point.pin)
         sense = "rise=1" if point.edge == "rise" else "fall=1"
-        lower, upper = thresholds.slew_levels(point.edge)
-        mid = thresholds.delay_level(point.edge, index == 0)
+        lower, upper = slew_levels(thresholds, point.edge)
+        mid = delay_level(thresholds, point.edge, index == 0)
         for label, level in (("mid", mid), ("lower", lower), ("upper", upper)):
             lines.append(f"meas tran p{index}_{label} when v({name})={number(level * vdd)} {sense}")
         lines.append(f"echo CROSS {index} $&p{index}_mid $&p{index}_lower $&p{index}_upper")

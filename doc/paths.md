@@ -57,7 +57,7 @@ At the two gated widths the path threshold lies 1.5 mV and 0.2 mV below the tabl
 
 <!-- path-report begin -->
 
-OpenSTA arrival against the ngspice path delay of each worst path and launch edge, from `ovmargin timed-path --kit sky130hd --corner tt_025C_0v40 --design designs/c17.v --build build`, `ovmargin timed-path --kit sky130hd --corner tt_025C_0v40 --design designs/chain.v --build build`, `ovmargin timed-path --kit sky130hd --corner tt_025C_1v80 --design designs/c17.v --build build`, `ovmargin timed-path --kit sky130hd --corner tt_025C_1v80 --design designs/chain.v --build build`, `ovmargin timed-path --kit ihp-sg13g2 --corner tt_025C_0v40 --design designs/c17.v --build build`, `ovmargin timed-path --kit ihp-sg13g2 --corner tt_025C_0v40 --design designs/chain.v --build build`, `ovmargin timed-path --kit ihp-sg13g2 --corner tt_025C_1v20 --design designs/c17.v --build build`, `ovmargin timed-path --kit ihp-sg13g2 --corner tt_025C_1v20 --design designs/chain.v --build build`, `ovmargin timed-path --kit asap7 --corner tt_025C_0v40 --design designs/c17.v --build build`, `ovmargin timed-path --kit asap7 --corner tt_025C_0v40 --design designs/chain.v --build build`, `ovmargin timed-path --kit asap7 --corner tt_025C_0v70 --design designs/c17.v --build build` and `ovmargin timed-path --kit asap7 --corner tt_025C_0v70 --design designs/chain.v --build build` on 2026-12-22.
+OpenSTA arrival against the ngspice path delay of each worst path and launch edge, from `make paths` on 2026-12-22.
 
 | kit | corner | design | path | launch | OpenSTA (ns) | ngspice (ns) | error (%) | within 10% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -86,7 +86,7 @@ OpenSTA arrival against the ngspice path delay of each worst path and launch edg
 | asap7 | tt_025C_0v70 | chain | `a` to `t[7]`, 9 gates | rise | 0.1560 | 0.1310 | +19.16 | miss |
 | asap7 | tt_025C_0v70 | chain | `a` to `t[7]`, 9 gates | fall | 0.1736 | 0.1503 | +15.51 | miss |
 
-Delay and output slew of each gate on those paths, OpenSTA against ngspice, from `ovmargin timed-path --kit sky130hd --corner tt_025C_0v40 --design designs/c17.v --build build`, `ovmargin timed-path --kit sky130hd --corner tt_025C_0v40 --design designs/chain.v --build build`, `ovmargin timed-path --kit sky130hd --corner tt_025C_1v80 --design designs/c17.v --build build`, `ovmargin timed-path --kit sky130hd --corner tt_025C_1v80 --design designs/chain.v --build build`, `ovmargin timed-path --kit ihp-sg13g2 --corner tt_025C_0v40 --design designs/c17.v --build build`, `ovmargin timed-path --kit ihp-sg13g2 --corner tt_025C_0v40 --design designs/chain.v --build build`, `ovmargin timed-path --kit ihp-sg13g2 --corner tt_025C_1v20 --design designs/c17.v --build build`, `ovmargin timed-path --kit ihp-sg13g2 --corner tt_025C_1v20 --design designs/chain.v --build build`, `ovmargin timed-path --kit asap7 --corner tt_025C_0v40 --design designs/c17.v --build build`, `ovmargin timed-path --kit asap7 --corner tt_025C_0v40 --design designs/chain.v --build build`, `ovmargin timed-path --kit asap7 --corner tt_025C_0v70 --design designs/c17.v --build build` and `ovmargin timed-path --kit asap7 --corner tt_025C_0v70 --design designs/chain.v --build build` on 2026-12-22.
+Delay and output slew of each gate on those paths, OpenSTA against ngspice, from `make paths` on 2026-12-22.
 
 | kit | corner | design | launch | pin | cell | edge | delay OpenSTA (ns) | delay ngspice (ns) | delay error (%) | slew OpenSTA (ns) | slew ngspice (ns) | slew error (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -231,7 +231,7 @@ Delay and output slew of each gate on those paths, OpenSTA against ngspice, from
 | asap7 | tt_025C_0v70 | chain | fall | `_14_/Y` | NOR2xp33_ASAP7_75t_R | fall | 0.02196 | 0.02065 | +6.35 | 0.02570 | 0.02583 | -0.48 |
 | asap7 | tt_025C_0v70 | chain | fall | `_15_/Y` | NAND2xp33_ASAP7_75t_R | rise | 0.01992 | 0.02065 | -3.55 | 0.02336 | 0.02513 | -7.07 |
 
-Coupled glitch cases on the worst path of chain (sky130hd, tt_025C_0v40), from `ovmargin path-glitch --cases designs/paths.toml --build build` on 2026-12-22.
+Coupled glitch cases on the worst path of chain (sky130hd, tt_025C_0v40), from `make paths` on 2026-12-22.
 
 | case | role | net | receiver | cell | pin | table | when | load (fF) | gates after | threshold heights (mV) | table at threshold (mV) | threshold - table (mV) | below height (mV) | below width (us) | below table (mV) | below endpoint | above height (mV) | above width (us) | above table (mV) | above endpoint | flatness (mV) | above 2/3 / triangle | above 90% / triangle | transients |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
