@@ -15,7 +15,8 @@ SKY130 = "sky130_fd_sc_hd__"
 # written libraries that ABC can't map onto, by kit and corner
 MISSES = {
     ("sky130hd", "tt_025C_0v30"): "the library holds only a2bb2o_1 and buf_1 because inv_1, nand2_1 and nor2_1 "
-                                  "are left out at 0.3 V, so ABC has no inverter",
+                                  "are left out at 0.3 V, so ABC has no inverter (signoff/pending, "
+                                  "ovmargin:paths:mapping:sky130hd/tt_025C_0v30)",
 }
 
 

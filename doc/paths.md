@@ -33,7 +33,7 @@ The wire resistors are changed because their 10^4 S against the subthreshold cur
 
 ngspice measures each path point at the library's delay and slew thresholds, and the path delay runs from the launch input to the endpoint. The gate is 10% between the OpenSTA arrival and the ngspice delay, for both launch edges. CI runs c17 on each kit at tt_025C_0v40 (`make paths-check`). The chain and the nominal corners are a user's run (`make paths`), and its figures are the tables below.
 
-The stage table shows errors that cancel in a path's total. In the rising launch of the sky130 chain at 0.4 V the NOR2 stages are 3.5 to 9.2% slow in OpenSTA and the NAND2 stages after the first 4.3 to 7.5% fast, while the path lies within 1.8%. The ASAP7 chain misses at both corners (+12.0% rising at 0.4 V, +19.2% at 0.7 V), and c17 misses at 0.7 V by 10.5%. The middle stages of the ASAP7 chain are 9 to 16% slow in OpenSTA at 0.4 V, while the same cells pass signoff's arcs check. That points at what OpenSTA feeds the tables, the load summed from the written pin capacitances and the slews that follow from it, rather than at the tables. Each net of the chain drives the next stage and a tap whose output is held, and the written capacitance is charge over swing with the output switching. That is a candidate cause that we have not tested. These paths stand in `signoff/pending` with their errors.
+The stage table shows errors that cancel in a path's total. In the rising launch of the sky130 chain at 0.4 V the NOR2 stages are 3.5 to 9.2% slow in OpenSTA and the NAND2 stages after the first 4.3 to 7.5% fast, while the path lies within 1.8%. The ASAP7 chain misses at both corners (+12.0% rising at 0.4 V, +19.2% at 0.7 V), and c17 misses at 0.7 V by 10.5%. The middle stages of the ASAP7 chain are 9 to 16% slow in OpenSTA at 0.4 V, while the same cells pass signoff's arcs check. The excess comes from the taps. `write_path_spice` holds each tap's side input low, so the tap's output stays high and its input sees little Miller charge, while the written pin capacitance is charge over swing with the output switching. In a probe on the rising decks of `make paths` with the taps' side sources set to VDD, so that the taps switch (ngspice, 2026-12-22), the ngspice delay rose from 0.6930 to 0.7631 ns at 0.4 V, which puts OpenSTA +1.7% off, and from 0.1310 to 0.1464 ns at 0.7 V, +6.5%. A single pin capacitance cannot hold both cases, so the written views stay as they are. These paths stand in `signoff/pending` with their errors.
 
 ## Coupled glitches
 
@@ -50,6 +50,8 @@ Each case runs three bisections on the coupling capacitor, in log scale, of 12 s
 A bracket whose end fails its check is an error that names the net. A glitch whose trailing edge stays past half height until the window ends counts as over its target, because it is wider than any that the bracket measured.
 
 The gate holds two gated cases whose widths differ by at least three times. Each case's below glitch must die and its above glitch must reach the endpoint, at least `chain_stages` gates after the receiver. The table may change by at most 5 mV over a quarter of the width either side, and it must lie at least 20 mV below VDD. The third case sits on a steep part of nand2_1 B's table and is a finding, not gated. At the above glitches the time above two thirds of the height is 0.966 to 1.024 times a triangle's, and above 90% 0.929 to 1.075 times, so these coupled glitches are close to the table's triangle.
+
+The planted fault `path_glitch_other_table` (`tests/faults/path_glitch_other_table.patch`, a `[[fault]]` of `signoff/sky130hd.toml`) makes the glitch check read the receiver's other table. In a copy of the project it failed both gated cases, the nand2_1 case by a below glitch that reached the endpoint against a limit of 252.7 mV and the nor2_1 case by an above glitch that died against 161.3 mV (`ovmargin path-glitch --cases designs/paths.toml --build build`, 2026-12-22).
 
 At the two gated widths the path threshold lies 1.5 mV and 0.2 mV below the table value. On the steep part it lies 3.5 mV above, where the table changes by 12.2 mV over a quarter of the width.
 
