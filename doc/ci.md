@@ -17,6 +17,8 @@
 | clean clone of e40fbaa, empty HOME, 2026-12-21, after playback's direct bisection went through `direct_heights`, whole run under `taskset -c 0,1` | 2 | 728 passed in 416 s | 129 decks and 4518 points simulated, 749 s; playback of 21 points within 10 mV; the four faults caught | 1253 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 | clean clone of a0dd19b, empty HOME, 2026-12-21, with the glitch bisection from 0 to 2 VDD and the rebuild of nand2_1 A's tables, whole run under `taskset -c 0,1` while a glitch run used other cores | 2 | 785 passed in 595 s | 108 decks and 7058 points simulated, 1560 s; playback of 24 points within 10 mV; rebuilt 3 of 3; the four faults caught | 2296 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 | clean clone of 0148113, empty HOME, 2026-12-21, with the left-out states' transients and the fa_1 rows, whole run under `taskset -c 0,1` | 2 | 792 passed in 527 s | 108 decks and 7058 points simulated, 1470 s; playback of 24 points within 10 mV; rebuilt 3 of 3; the four faults caught | 2099 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
+| clean clone of 746adf8, empty HOME, 2026-12-22, with the path checks, under `taskset -c 0,1` while the clone of d9e6d64 ran on cores 2 and 3 | 2 | 894 passed and 2 listed misses (xfail) in 509 s | 108 decks and 7058 points simulated, 2448 s; playback of 24 points within 10 mV; path checks 5, 2 and 2 decks in 145 s, c17 within +3.11, +4.72 and +6.18% at worst, the glitch cases passed; rebuilt 3 of 3; the four faults caught | 3308 s for `make ci`, plus the install | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
+| clean clone of d9e6d64, empty HOME, 2026-12-22, the path decks on the timing decks' thresholds, under `taskset -c 2,3` beside the run above | 2 | 894 passed and 2 listed misses (xfail) in 558 s | the same counts, 2530 s; path checks the same counts in 86 s; rebuilt 3 of 3; the four faults caught | 3295 s for `make ci`, plus the install | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 
 Against the first run, which rebuilt nand2_1 alone in 388 s, sg13g2_inv_1 adds about 300 s.
 
