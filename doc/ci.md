@@ -19,6 +19,7 @@
 | clean clone of 0148113, empty HOME, 2026-12-21, with the left-out states' transients and the fa_1 rows, whole run under `taskset -c 0,1` | 2 | 792 passed in 527 s | 108 decks and 7058 points simulated, 1470 s; playback of 24 points within 10 mV; rebuilt 3 of 3; the four faults caught | 2099 s for `.ci/run` | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 | clean clone of 746adf8, empty HOME, 2026-12-22, with the path checks, under `taskset -c 0,1` while the clone of d9e6d64 ran on cores 2 and 3 | 2 | 894 passed and 2 listed misses (xfail) in 509 s | 108 decks and 7058 points simulated, 2448 s; playback of 24 points within 10 mV; path checks 5, 2 and 2 decks in 145 s, c17 within +3.11, +4.72 and +6.18% at worst, the glitch cases passed; rebuilt 3 of 3; the four faults caught | 3308 s for `make ci`, plus the install | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 | clean clone of d9e6d64, empty HOME, 2026-12-22, the path decks on the timing decks' thresholds, under `taskset -c 2,3` beside the run above | 2 | 894 passed and 2 listed misses (xfail) in 558 s | the same counts, 2530 s; path checks the same counts in 86 s; rebuilt 3 of 3; the four faults caught | 3295 s for `make ci`, plus the install | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
+| clean clone of 030e782, empty HOME, 2026-12-22, with the planted fault of the path glitch, whole run under `taskset -c 0,1` | 2 | 894 passed and 2 listed misses (xfail) in 537 s | 108 decks and 7058 points simulated, 1327 s; playback of 24 points within 10 mV; path checks 5, 2 and 2 decks in 68 s; rebuilt 3 of 3; the five faults caught | 2096 s for `make ci`, plus the install | SIGNOFF OPEN on sky130hd, SIGNOFF PASS on ihp-sg13g2 and asap7 |
 
 Against the first run, which rebuilt nand2_1 alone in 388 s, sg13g2_inv_1 adds about 300 s.
 

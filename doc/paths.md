@@ -33,7 +33,7 @@ The wire resistors are changed because their 10^4 S against the subthreshold cur
 
 ngspice measures each path point at the library's delay and slew thresholds, and the path delay runs from the launch input to the endpoint. The gate is 10% between the OpenSTA arrival and the ngspice delay, for both launch edges. CI runs c17 on each kit at tt_025C_0v40 (`make paths-check`). The chain and the nominal corners are a user's run (`make paths`), and its figures are the tables below.
 
-The stage table shows errors that cancel in a path's total. In the rising launch of the sky130 chain at 0.4 V the NOR2 stages are 3.5 to 9.2% slow in OpenSTA and the NAND2 stages after the first 4.3 to 7.5% fast, while the path lies within 1.8%. The ASAP7 chain misses at both corners (+12.0% rising at 0.4 V, +19.2% at 0.7 V), and c17 misses at 0.7 V by 10.5%. The middle stages of the ASAP7 chain are 9 to 16% slow in OpenSTA at 0.4 V, while the same cells pass signoff's arcs check. The excess comes from the taps. `write_path_spice` holds each tap's side input low, so the tap's output stays high and its input sees little Miller charge, while the written pin capacitance is charge over swing with the output switching. In a probe on the rising decks of `make paths` with the taps' side sources set to VDD, so that the taps switch (ngspice, 2026-12-22), the ngspice delay rose from 0.6930 to 0.7631 ns at 0.4 V, which puts OpenSTA +1.7% off, and from 0.1310 to 0.1464 ns at 0.7 V, +6.5%. A single pin capacitance cannot hold both cases, so the written views stay as they are. These paths stand in `signoff/pending` with their errors.
+The stage table shows errors that cancel in a path's total. In the rising launch of the sky130 chain at 0.4 V the NOR2 stages are 3.5 to 9.2% slow in OpenSTA and the NAND2 stages after the first 4.3 to 7.5% fast, while the path lies within 1.8%. The ASAP7 chain misses at both corners (+12.0% rising at 0.4 V, +19.2% at 0.7 V), and c17 misses at 0.7 V by 10.5%. The middle stages of the ASAP7 chain are 9 to 16% slow in OpenSTA at 0.4 V, while the same cells pass signoff's arcs check. Most of that excess comes from the taps. `write_path_spice` holds each tap's side input low, so the tap's output stays high and its input draws less charge than the written pin capacitance, which is charge over swing with the output switching. In a probe on the rising decks of `make paths` with the taps' side sources set to VDD, so that the taps switch (ngspice, 2026-12-22), the ngspice delay rose from 0.6930 to 0.7631 ns at 0.4 V, which puts OpenSTA +1.7% off, and from 0.1310 to 0.1464 ns at 0.7 V, +6.5%. A single pin capacitance cannot hold both cases, so the written views stay as they are. These paths stand in `signoff/pending` with their errors.
 
 ## Coupled glitches
 
