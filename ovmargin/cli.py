@@ -322,7 +322,7 @@ def main(argv=None):
     step.set_defaults(run=command_map)
 
     step = sub.add_parser("timed-path", help="worst path of a mapped design in ngspice against OpenSTA; exits 1 "
-                                             "past 10%")
+                                             "past 10%%")
     corner_arguments(step)
     step.add_argument("--design", required=True)
     step.add_argument("--json", metavar="FILE")

@@ -84,3 +84,10 @@ def test_scale_changes_only_the_units_named(tmp_path):
 
     assert "time_unit: unknown unit '1parsec'" in fails(
         ["scale", "-o", str(out), str(EVERY_KIND), "--time", "1parsec"])
+
+
+def test_help_lists_every_command(capsys):
+    with pytest.raises(SystemExit) as caught:
+        main(["--help"])
+    assert caught.value.code == 0
+    assert "timed-path" in capsys.readouterr().out
