@@ -77,8 +77,8 @@ def _rename(line):
     words = [node(word) if re.search(r"[/\[\]]", word) else word for word in line.split()]
 
     # OpenSTA joins the pins of a net with 0.1 mohm. Against the subthreshold currents of a
-    # 0.4 V path that conductance leaves Newton at the limit of double precision, with a few
-    # iterations and rejected steps per point and delays 2% off; 0.01 to 100 ohm agree.
+    # 0.4 V path that conductance leaves Newton at the limit of double precision, with several
+    # iterations a point and rejected steps; 0.01 to 100 ohm agree.
     if len(words) == 4 and words[0][:1].upper() == "R" and float(words[3]) < 1e-3:
         words[3] = f"{WIRE:g}"
     return " ".join(words)

@@ -3,6 +3,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .mapping import instances
+
 SCRIPT = Path(__file__).resolve().parents[2] / "tcl" / "path_spice.tcl"
 CASE_SCRIPT = SCRIPT.with_name("path_case.tcl")
 TIMEOUT = 600            # seconds for one sta process; a time-out is a failure
@@ -92,12 +94,7 @@ def port_file(netlist, cells, out):
 
 def netlist_cells(verilog):
     """Cell names instantiated in a mapped netlist, in order of first use."""
-    names = []
-    for match in re.finditer(r"^[ \t]*([A-Za-z_][\w$]*)[ \t]+(\S+)[ \t]*\(", Path(verilog).read_text(), re.MULTILINE):
-        cell = match.group(1)
-        if cell not in ("module", "input", "output", "wire", "inout", "assign") and cell not in names:
-            names.append(cell)
-    return names
+    return list(dict.fromkeys(instance.cell for instance in instances(Path(verilog).read_text())))
 
 
 # REPORT
