@@ -38,14 +38,15 @@ LOOP_COLUMNS = ("corner", "loop", "state", "square (mV)", "loop figure (mV)", "d
 
 INTRODUCTION = (
     "Each row of the corner tables gives the figures of one pin's DC transfer curve, swept from 0 to VDD "
-    "in steps of VDD/2000 with the output unloaded, in the side state with the least noise margin, where a "
-    "state whose curve has no square counts as the least. "
+    "in steps of VDD/2000 with the output unloaded at ngspice's default gmin of 1e-12 S, in the side state "
+    "with the least noise margin, where a state whose curve has no square counts as the least. "
     "VIL and VIH are the inputs at which the gain magnitude first and last equals 1, NM is the side of the "
     "largest square nested between the curve and its mirror in the smaller lobe, and the chain limits are "
     "the inputs at which the end of a chain of the kit's reference inverters behind the cell flips "
     "(ovmargin architecture, section Transfer curves). "
-    "The benchmark margin is the smallest square of the butterfly of the kit's NAND2 and mirrored NOR2 over "
-    "both lobes and all four pairings of the swept pins (ovmargin architecture, section NAND2/NOR2 benchmark).")
+    "The benchmark margin, at ngspice's default gmin of 1e-12 S, is the smallest square of the butterfly of "
+    "the kit's NAND2 and mirrored NOR2 over both lobes and all four pairings of the swept pins "
+    "(ovmargin architecture, section NAND2/NOR2 benchmark).")
 
 
 class ReportError(Exception):

@@ -22,7 +22,7 @@ A cell with several outputs gets the arcs of each output from that output's func
 
 ## Decks
 
-A deck (`ovmargin/spice/templates/arc_timing.sp`) holds one arc and state. Its control block runs every grid point with `alterparam` and `reset`, so the models load once. Each point drives a straight ramp up and, one window later, down. The ramp's full swing time is the index slew times `slew_derate_from_library` over the span of the slew thresholds, so that its thresholded slew equals the index value. Delays run from the input's to the output's delay threshold, slews between the output's slew thresholds divided by the derate, all read from the kit's header. Pin capacitance is the charge delivered by the input source over one edge divided by VDD, taken at the smallest slew and load of the first side state.
+A deck (`ovmargin/spice/templates/arc_timing.sp`) holds one arc and state. Every deck keeps ngspice's default gmin of 1e-12 S, which ngspice places across each junction of the sky130 devices. At 0.3 and 0.4 V it is not small beside the sky130 cells' own currents, so the tables hold at that setting, and a smaller gmin gives other values at the slowest slews. The arc deck's control block runs every grid point with `alterparam` and `reset`, so the models load once. Each point drives a straight ramp up and, one window later, down. The ramp's full swing time is the index slew times `slew_derate_from_library` over the span of the slew thresholds, so that its thresholded slew equals the index value. Delays run from the input's to the output's delay threshold, slews between the output's slew thresholds divided by the derate, all read from the kit's header. Pin capacitance is the charge delivered by the input source over one edge divided by VDD, taken at the smallest slew and load of the first side state.
 
 The window of a point is twice the ramp plus 20 unit delays scaled by the load, where the unit delay is a fifth of the corner's FO4 delay. A point whose output is not within 2% of VDD of its DC level at the end of each window is run again with a window four times wider, up to three windows. The DC levels come from one DC sweep at the end of the deck's control block, which holds the input at ground and then at VDD, so each deck gains one analysis and no deck is added. The high level must lie above both upper slew thresholds and the low level below both lower ones, because each level ends one output edge and starts the other. Otherwise the cell is left out with that level as the reason. Leakage can hold an output a few percent of VDD off its rail. At tt_025C_0v30 the DC sweep of the A0 deck of sky130_fd_sc_hd__mux2i_2 when `!A1&!S` puts Y at 0.2897 V with A0 low, 3.4% of VDD below the rail (`make KIT=sky130hd CORNER=tt_025C_0v30 views`), so a rule measured from the rail refused points that had settled. The maximum time step is the smaller of a five-hundredth of the window and a twentieth of the load-scaled unit delay. The second bound matters for a slow ramp into a light load, whose output edge is short against the window. We checked it with the arc deck of a2bb2o_1 for A1_N when `!A2_N&B1&!B2` at tt_025C_1v80, holding one point (1075 ps slew, 0.5 fF) five times over with only the step bound changed. The window of that point is 3.87 ns and the load-scaled unit delay 14.6 ps. The figure is the rise transition of X, which follows the fall of A1_N.
 

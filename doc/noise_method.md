@@ -16,7 +16,7 @@ Every input pin has its own source, and a side pin is set with `alter` before ea
 
 The side states are those of the timing arcs. For ebufn_4 the data pin A is swept with TE_B low. TE_B has no curve, because a disabled output floats at a leakage level and is not a logic level, and the cell's record says so.
 
-The deck keeps ngspice's default tolerances. Tighter ones moved no figure by more than 3 uV and cost ASAP7 dearly. On sky130 nand2_1 at 0.4 V we compared `reltol=1e-5` and `vntol=1e-7` with the defaults, and on ASAP7 NAND2xp33 at 0.3 V `reltol=1e-4` (34 s) with the defaults (6 s). With `reltol=1e-5` and `vntol=1e-7` the ASAP7 deck (then with a fine chain sweep) fell back on gmin and source stepping at 964 points and took 1084 s.
+The deck keeps ngspice's default tolerances and its default gmin of 1e-12 S. On sky130 at 0.3 and 0.4 V this conductance is not small beside the cells' output conductance near the switching point, so AV, VIL, VIH, the margins, the chain limits and the benchmark hold at that setting only, as do the glitch tables and the closed-loop check, whose decks keep the default too. Tighter tolerances moved no figure by more than 3 uV and cost ASAP7 dearly. On sky130 nand2_1 at 0.4 V we compared `reltol=1e-5` and `vntol=1e-7` with the defaults, and on ASAP7 NAND2xp33 at 0.3 V `reltol=1e-4` (34 s) with the defaults (6 s). With `reltol=1e-5` and `vntol=1e-7` the ASAP7 deck (then with a fine chain sweep) fell back on gmin and source stepping at 964 points and took 1084 s.
 
 A failed run, a vector with fewer or more points than asked, a value that is not a number, and a line that does not parse are each an error for the cell. The cell then gets `build/KIT/CORNER/noise/CELL.missing` with the reason and no figures.
 
